@@ -1,0 +1,53 @@
+# ============================================================================
+# Makefile  heiboost build, demo and checks
+# ============================================================================
+
+PYTHON  ?= python3
+XSCHEM  ?= xschem
+NGSPICE ?= ngspice
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+SYMBOLS := $(patsubst design/%.spice,xschem/%.sym,$(wildcard design/*.spice))
+
+.PHONY: all netlist symbols demo check test clean
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+symbols:
+	$(PYTHON) xschem/make_symbols.py
+
+netlist: build/channel.spice
+
+build/channel.spice: xschem/channel.sch xschem/make_symbols.py xschem/xschemrc $(wildcard design/*.spice)
+	mkdir -p build "$(HOME)/.xschem"
+	$(PYTHON) xschem/make_symbols.py
+	cd xschem && $(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1' \
+	    -o ../build -N channel.spice channel.sch
+	grep -q '^\.subckt channel ' build/channel.spice
+	! grep -q 'IS MISSING' build/channel.spice
+
+# ----------------------------------------------------------------------------
+# Demo: a 10 pC event at the typical corner
+# ----------------------------------------------------------------------------
+demo: netlist
+	$(PYTHON) python/heiboost/demo.py
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlist test
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+* ============================================================================
+* fixture.spice  Supplies, bias, loads and detector for channel benches
+* ============================================================================
+.include build/channel.spice
+
+* supply and bias
+vdd    vdd    0      {vdd}
+ibias  vdd    ibias  10u
+rbias  vdd    ibias  1g
+
+* channel
+xchan  in test csp_out tac_out sat ft_valid pileup ibias vdd 0 channel
+
+* detector, 4 pF behind 50 ohm
+cdet   det    0      4p
+rdet   det    in     50
+
+* TEST held at VSS by its 50 ohm driver
+vtest  tdrive 0      0
+rtest  tdrive test   50
+
+* operating point guess
+* The reset loop (SAT, RST, a 2 uA sink against a 50 pA feedback resistor) has a gain of
+* about 1e5 at DC, and Newton iteration from a zero guess wanders into it. These nodesets
+* only seed the idle state, which is the loop's one solution.
+.nodeset v(sat)=0 v(xchan.rst)=0 v(xchan.tac_rst)=3.3 v(csp_out)=2 v(in)=0.7
+
+* output loads
+cout   csp_out 0     2p
+ctac   tac_out 0     2p
+

@@ -1,0 +1,34 @@
+gain: TAC charge gain from two events
+* ============================================================================
+* gain.sp  Charge gain from a 2 pC and a 12 pC event
+* ============================================================================
+.include benches/fixture.spice
+
+.param small=2p large=12p t1=2u t2=10u
+idet1  0 det pulse(0 {small/10n} {t1} 1n 1n 9n 1)
+idet2  0 det pulse(0 {large/10n} {t2} 1n 1n 9n 1)
+
+.tran 10n 20u
+
+.csparam half={vdd/2}
+
+.control
+save v(tac_out) v(ft_valid) v(xchan.rst)
+run
+
+let amplitude = vector(2)
+let k = 1
+while k <= 2
+  meas tran level find v(tac_out) when v(xchan.rst)=half rise=$&k
+  meas tran ft_rise when v(ft_valid)=half rise=$&k
+  meas tran ft_fall when v(ft_valid)=half fall=$&k
+  let from = ft_rise + 0.25*(ft_fall - ft_rise)
+  let to = ft_rise + 0.75*(ft_fall - ft_rise)
+  meas tran top avg v(tac_out) from=$&from to=$&to
+  let amplitude[k-1] = top - level
+  let k = k + 1
+end
+let gain_v_per_pc = (amplitude[1] - amplitude[0])/10
+echo "gain_v_per_pc = $&gain_v_per_pc"
+.endc
+.end

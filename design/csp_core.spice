@@ -1,0 +1,51 @@
+* ============================================================================
+* csp_core.spice  CSP with feedback, clamp and reset sinks
+* ============================================================================
+
+.subckt csp_core IN OUT ISINK_TAC RST CLAMP VREF_IN VSW_FB VB_FB IB_CSP VDD VSS
+
+* ----------------------------------------------------------------------------
+* Amplifier and feedback capacitor
+* ----------------------------------------------------------------------------
+xamp   IN    VREF_IN OUT IB_CSP VDD VSS csp_amp
+xcf    IN    OUT         cap_cmim w=25.8u l=25.8u       ; C_F = 1 pF, top plate on IN
+xcwin  IN    VSS         cparasitic c=120f              ; estimated input wiring
+
+* ----------------------------------------------------------------------------
+* DC feedback: level shift, PMOS resistor, series switch
+* ----------------------------------------------------------------------------
+xmls   VDD   OUT   LS    VSS  sg13_hv_nmos w=1u l=10u   ; follower, V_Q = VREF_IN + 1.3 V
+xmlsb  LS    NLS   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; 1 uA follower bias
+xmplb  NLS   IB_CSP VDD  VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA
+xmnlb  NLS   NLS   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; mirror diode
+xmf    LS    VB_FB FB    FB   sg13_hv_pmos w=0.4u l=40u ; 50 pA at most, 0.5 Gohm near zero; well on the switch side
+xms    IN    SWG   FB    VSS  sg13_hv_nmos w=0.5u l=1u  ; self-cutting series switch, n+ on IN
+xmsgp  SWG   RSTB  VSW_FB VSS sg13_hv_nmos w=0.5u l=0.45u ; passes VSW_FB between resets
+xmsgn  SWG   RST   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ; pulls the switch gate low in a reset
+xminv  RSTB  RST   VSS   VSS  sg13_hv_nmos w=1u l=0.45u ; local inverter
+xmipv  RSTB  RST   VDD   VDD  sg13_hv_pmos w=2u l=0.4u  ; local inverter
+
+* ----------------------------------------------------------------------------
+* Input clamp, n+ only on IN
+* ----------------------------------------------------------------------------
+xmcl   IN    IN    CLK   VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; conducts above about 3.7 V
+xmkb   CLK   IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA into the clamp node
+xmk    CLK   CLG   VSS   VDD  sg13_hv_pmos w=400u l=0.4u ng=40 ; follower sinks the clamp current, 2 mA at 40 pC
+xmks   CLD   CLG   CLK   VDD  sg13_hv_pmos w=4u l=0.4u  ; 1/100 sense copy of the follower
+xmkd   CLD   CLD   VSS   VSS  sg13_hv_nmos w=1u l=2u    ; sense diode
+xmgb   CLG   IB_CSP VDD  VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA
+xmg1   CLG   CLG   CLM   VSS  sg13_hv_nmos w=1u l=8u    ; reference stack, about 2.2 V
+xmg2   CLM   CLM   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; reference stack
+xmcs   CLS   CLD   VSS   VSS  sg13_hv_nmos w=1u l=2u    ; mirrors the sense current
+xmcp   CLS   IB_CSP VDD  VDD  sg13_hv_pmos w=0.4u l=10u ; 40 nA threshold, about twice the idle sense current
+xmci1  CLAMP CLS   VSS   VSS  sg13_hv_nmos w=1u l=0.45u ; output inverter
+xmci2  CLAMP CLS   VDD   VDD  sg13_hv_pmos w=2u l=0.4u  ; output inverter
+
+* ----------------------------------------------------------------------------
+* Reset sinks
+* ----------------------------------------------------------------------------
+xsink  IN    ISINK_TAC RST SREF SCAS VDD VSS sinks
+xmsr   SREF  IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA sink reference
+xmsc   SCAS  IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA cascode bias
+
+.ends csp_core

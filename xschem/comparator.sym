@@ -1,0 +1,34 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+spice_sym_def=".include design/comparator.spice"
+}
+V {}
+S {}
+E {}
+L 4 -100 0 100 0 {}
+L 4 100 0 100 80 {}
+L 4 100 80 -100 80 {}
+L 4 -100 80 -100 0 {}
+T {@symname} -90 -30 0 0 0.3 0.3 {}
+T {@name} 60 -30 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=OUT dir=in}
+L 7 -120 20 -100 20 {}
+T {OUT} -95 14 0 0 0.15 0.15 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=VQ_REP dir=in}
+L 7 -120 40 -100 40 {}
+T {VQ_REP} -95 34 0 0 0.15 0.15 {}
+B 5 117.5 17.5 122.5 22.5 {name=SAT dir=inout}
+L 7 100 20 120 20 {}
+T {SAT} 95 14 0 1 0.15 0.15 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=IB_CMP dir=in}
+L 7 -120 60 -100 60 {}
+T {IB_CMP} -95 54 0 0 0.15 0.15 {}
+B 5 117.5 37.5 122.5 42.5 {name=VDD dir=inout}
+L 7 100 40 120 40 {}
+T {VDD} 95 34 0 1 0.15 0.15 {}
+B 5 117.5 57.5 122.5 62.5 {name=VSS dir=inout}
+L 7 100 60 120 60 {}
+T {VSS} 95 54 0 1 0.15 0.15 {}
