@@ -8,7 +8,7 @@ channel: a 10 pC event through the whole channel
 .param charge=10p
 idet   0      det    pulse(0 {charge/10n} 2u 1n 1n 9n 1)
 
-.tran 5n 16u
+.tran 20n 16u
 
 .csparam half={vdd/2}
 

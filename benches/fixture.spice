@@ -19,11 +19,13 @@ rdet   det    in     50
 vtest  tdrive 0      0
 rtest  tdrive test   50
 
-* operating point guess
-* The reset loop (SAT, RST, a 2 uA sink against a 50 pA feedback resistor) has a gain of
-* about 1e5 at DC, and Newton iteration from a zero guess wanders into it. These nodesets
-* only seed the idle state, which is the loop's one solution.
-.nodeset v(sat)=0 v(xchan.rst)=0 v(xchan.tac_rst)=3.3 v(csp_out)=2 v(in)=0.7
+* operating point
+* The reset loop (SAT, RST, a 2 uA sink against a 20 pA feedback resistor) has a gain of
+* about 1e5 at DC, and Newton iteration from a zero guess does not converge. The control
+* lines are held at their idle levels for the operating point only (.ic, no uic), which is
+* the idle state that the control logic holds, and are released when the transient starts.
+.ic v(sat)=0 v(xchan.rst)=0 v(xchan.hold)=0 v(xchan.xfer)=0 v(xchan.tac_rst)=3.3
++ v(ft_valid)=0 v(pileup)=0
 
 * output loads
 cout   csp_out 0     2p

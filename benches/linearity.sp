@@ -28,7 +28,7 @@ idet8  0 det pulse(0 {8*unit/10n}  {t8}  1n 1n 9n 1)
 idet9  0 det pulse(0 {9*unit/10n}  {t9}  1n 1n 9n 1)
 idet10 0 det pulse(0 {10*unit/10n} {t10} 1n 1n 9n 1)
 
-.tran 10n {tstop}
+.tran 50n {tstop}
 
 .csparam half={vdd/2}
 

@@ -10,7 +10,7 @@ idet2  0 det pulse(0 {20p/10n} {t2} 1n 1n 9n 1)
 idet3  0 det pulse(0 {20p/10n} {t3} 1n 1n 9n 1)
 idet4  0 det pulse(0 {5p/10n}  {t4} 1n 1n 9n 1)
 
-.tran 10n 70u
+.tran 50n 70u
 .csparam half={vdd/2}
 
 .control

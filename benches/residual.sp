@@ -14,7 +14,7 @@ idet3  0 det pulse(0 {3*step/10n} {first + 3*segment} 1n 1n 9n 1)
 idet4  0 det pulse(0 {4*step/10n} {first + 4*segment} 1n 1n 9n 1)
 imain  0 det pulse(0 {main/10n} {first + settle} 1n 1n 9n {segment})
 
-.tran 10n {first + 4*segment + settle + 10u}
+.tran 100n {first + 4*segment + settle + 10u}
 
 .csparam half={vdd/2}
 

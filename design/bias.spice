@@ -25,13 +25,13 @@ xmq    VQ_REP VQ_REP VR  VSS  sg13_hv_nmos w=1u l=10u   ; replica of the level-s
 xmps   VSW_FB PB   VDD   VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA
 xmsr   VSW_FB VSW_FB VR  VSS  sg13_hv_nmos w=1u l=1u    ; switch replica, about 0.15 V overdrive
 xmr    VR    VR    VSS   VSS  sg13_hv_nmos w=6u l=1u    ; VREF_IN near 0.7 V at 2 uA
-xmfl   VREF_IN VB_FB VR  VR   sg13_hv_pmos w=0.4u l=100u ; 20 pA at most, 1.3 Gohm near zero
-xcref  VREF_IN VSS       cap_cmim w=60u l=60u           ; 5.4 pF, 7 ms with the 1.3 Gohm
+xmfl   VREF_IN VB_FB VR  VR   sg13_hv_pmos w=0.15u l=100u ; 7.5 pA at most, 3.5 Gohm near zero; small gate for low gate noise
+xcref  VREF_IN VSS       cap_cmim w=81.6u l=81.6u       ; 10 pF, 35 ms with the 3.5 Gohm
 
 * ----------------------------------------------------------------------------
 * Feedback resistor gate
 * ----------------------------------------------------------------------------
-xmfr   VB_FB VB_FB VR    VR   sg13_hv_pmos w=4u l=4u    ; 100 x the feedback device at 5 nA, own well
+xmfr   VB_FB VB_FB VR    VR   sg13_hv_pmos w=4u l=4u    ; 270 x the feedback device at 5 nA, own well
 xmfs   VB_FB VB_LPF VSS  VSS  sg13_hv_nmos w=0.5u l=200u ; 5 nA, 1/20 of the 100 nA diode
 xcfb   VB_FB VSS         cap_cmim w=10u l=10u           ; quiet gate
 

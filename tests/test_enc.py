@@ -81,6 +81,7 @@ def write_raw(path, names, rows, complex_values=False):
         for index, value in enumerate(row):
             text = f"{value.real:.9e},{value.imag:.9e}" if complex_values else f"{value:.9e}"
             lines.append(f" {point}\t{text}" if index == 0 else f"\t{text}")
+        lines.append("")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -96,8 +97,9 @@ def test_post_prints_total_and_groups(tmp_path):
     total = np.sqrt(pair ** 2 + other ** 2)
     write_raw(tmp_path / "noise_spectra.raw",
               ["frequency", "inoise_spectrum", "onoise_spectrum",
-               "onoise_n.xchan.xcsp.xamp.xm1.nsg13_hv_pmos", "onoise_rtest"],
-              [[f, 0.0, t, p, o] for f, t, p, o in zip(frequency, total, pair, other)])
+               "onoise_n.xchan.xcsp.xamp.xm1.nsg13_hv_pmos", "onoise_n.xchan.xcsp.xamp.xm1.nsg13_hv_pmos_flicker",
+               "onoise_rtest"],
+              [[f, 0.0, t, p, p, o] for f, t, p, o in zip(frequency, total, pair, other)])
     write_raw(tmp_path / "transfer.raw", ["frequency", "v(csp_out)"],
               [[complex(f, 0), h] for f, h in zip(frequency, integrator(frequency))], complex_values=True)
     result = run_post(tmp_path)
@@ -118,7 +120,7 @@ def test_post_fails_on_missing_or_garbled_files(tmp_path):
 def test_raw_reader_rejects_short_file(tmp_path):
     path = tmp_path / "short.raw"
     write_raw(path, ["frequency", "x"], [[1.0, 2.0], [2.0, 3.0]])
-    text = path.read_text().splitlines()
+    text = [line for line in path.read_text().splitlines() if line.strip()]
     path.write_text("\n".join(text[:-1]) + "\n")
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(path)

@@ -64,11 +64,12 @@ def main():
     peak = enc.shaped_peak(transfer_frequency, output, TAU)
     scale = 1.0 / (peak * enc.ELECTRON)
 
-    # each device may appear under several noise names; add powers by group
+    # a device's total comes under its own name and its parts under NAME_part; add totals only
+    names = [name for name in noise if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
     power = {group: np.zeros_like(frequency) for group, _ in GROUPS}
-    for name, values in noise.items():
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
-            continue
+    for name in totals:
+        values = noise[name]
         values = np.real(values)
         if np.any(~np.isfinite(values)) or np.any(values < 0):
             print(f"enc_post: {name} has a negative or undefined contribution", file=sys.stderr)

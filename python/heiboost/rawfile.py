@@ -55,12 +55,13 @@ def _plot(lines, position, path):
     values = np.zeros((points, count), dtype=complex if is_complex else float)
     for point in range(points):
         for variable in range(count):
+            # ngspice separates the points by blank lines
+            while position < len(lines) and not lines[position].strip():
+                position += 1
             if position >= len(lines):
                 raise RawFileError(f"{path}: cut short at point {point}")
             words = lines[position].split()
             position += 1
-            if not words:
-                raise RawFileError(f"{path}: empty value line at point {point}")
             text = words[-1]
             try:
                 if is_complex:
