@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SYMBOLS := $(patsubst design/%.spice,xschem/%.sym,$(wildcard design/*.spice))
 
-.PHONY: all netlist symbols demo check test clean
+.PHONY: all netlist symbols diagram demo check test clean
 
 all: netlist
 
@@ -26,10 +26,14 @@ netlist: build/channel.spice
 build/channel.spice: xschem/channel.sch xschem/make_symbols.py xschem/xschemrc $(wildcard design/*.spice)
 	mkdir -p build "$(HOME)/.xschem"
 	$(PYTHON) xschem/make_symbols.py
-	cd xschem && $(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1' \
+	cd xschem && PDK=ihp-sg13g2 $(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1' \
 	    -o ../build -N channel.spice channel.sch
 	grep -q '^\.subckt channel ' build/channel.spice
 	! grep -q 'IS MISSING' build/channel.spice
+
+# Block diagram for the README, generated from the schematic (needs xvfb-run)
+diagram: netlist
+	cd xschem && PDK=ihp-sg13g2 xvfb-run -a $(XSCHEM) --rcfile xschemrc --script ../doc/diagram.tcl channel.sch
 
 # ----------------------------------------------------------------------------
 # Demo: a 10 pC event at the typical corner
