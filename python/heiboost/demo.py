@@ -28,7 +28,7 @@ def models():
     init += [f"osdi {path}" for path in sorted((kit / "osdi").glob("*.osdi"))]
     header = [f".lib {kit}/models/cornerMOShv.lib mos_tt", f".lib {kit}/models/cornerMOSlv.lib mos_tt",
               f".lib {kit}/models/cornerRES.lib res_typ", f".lib {kit}/models/cornerCAP.lib cap_typ",
-              ".temp 27", ".options method=gear reltol=1e-4"]
+              ".temp 27", ".options method=gear reltol=1e-4 noopiter trtol=1"]
     return "\n".join(init) + "\n", "\n".join(header) + "\n"
 
 

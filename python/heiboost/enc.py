@@ -47,7 +47,7 @@ def shaped_peak(frequency, transfer, tau, order=4, span=40.0, points=2 ** 17):
     phase = np.interp(np.log(np.maximum(grid, frequency[0])), np.log(frequency), np.unwrap(np.angle(transfer)))
     spectrum = np.exp(log_magnitude + 1j * phase)
     below = grid < frequency[0]
-    with np.errstate(divide="ignore", over="ignore"):
+    with np.errstate(divide="ignore", over="ignore", invalid="ignore"):
         spectrum[below] = transfer[0] * frequency[0] / grid[below]
     with np.errstate(invalid="ignore", divide="ignore"):
         shaped = spectrum * shaper(grid, tau, order)
