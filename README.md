@@ -51,9 +51,9 @@ The whole run, with its planted fault, took 163 core-minutes (23 minutes on 8 co
 budget of 60 core-minutes; this is an open item. The gain bench (30 samples), linearity and
 residual take 130 of them.
 
-The waveforms below are one 10 pC event at tt on the schematic, made by `make demo`, which
-copies nothing into `doc/`; `doc/demo_10pc.png` is its plot of this revision. The TAC reads
-1.0008 V above its reset level.
+The waveforms below are one 10 pC event at tt on the schematic. `make demo` writes them to
+`build/demo/demo.png`, and `doc/demo_10pc.png` is a copy of that plot from this revision. The
+TAC reads 1.0008 V above its reset level.
 
 ![10 pC event](doc/demo_10pc.png)
 
