@@ -24,6 +24,8 @@ rtest  tdrive test   50
 * about 1e5 at DC, and Newton iteration from a zero guess does not converge. The control
 * lines are held at their idle levels for the operating point only (.ic, no uic), which is
 * the idle state that the control logic holds, and are released when the transient starts.
+* TAC_RST is held at 3.3 V, a logic high at every corner, so at the 3.0 V and 3.6 V corners
+* it steps to the rail when released.
 .ic v(sat)=0 v(xchan.rst)=0 v(xchan.hold)=0 v(xchan.xfer)=0 v(xchan.tac_rst)=3.3
 + v(ft_valid)=0 v(pileup)=0
 

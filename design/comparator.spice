@@ -3,9 +3,9 @@
 * ============================================================================
 * Both thresholds are fractions of the buffered V_Q replica, so they follow
 * the CSP output level over corners: trip at 0.35 V_Q (about V_Q - 1.3 V) and
-* release 4 % below V_Q. The release lands 80 mV early because the CSP output
-* lags the charge removed by its loop time and the sinks need about 20 ns to
-* stop, so OUT overshoots the release point by about that much.
+* release 4 % below V_Q. The release point sits about 80 mV early because the CSP
+* output lags the charge removed by its loop time, and the comparator and sinks take
+* some tens of ns to stop, so OUT overshoots the release point by about that much at tt.
 
 .subckt comparator OUT VQ_REP SAT IB_CMP VDD VSS
 

@@ -28,7 +28,7 @@ xmipv  RSTB  RST   VDD   VDD  sg13_hv_pmos w=2u l=0.4u  ; local inverter
 * ----------------------------------------------------------------------------
 * Input clamp, n+ only on IN
 * ----------------------------------------------------------------------------
-xmcl   IN    IN    CLK   VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; conducts above about 3.7 V
+xmcl   IN    IN    CLK   VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; 1 uA at about 3.8 V (27 C), 3.65 V (85 C), 3.95 V (-20 C)
 xmkb   CLK   IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA into the clamp node
 xmk    CLK   CLG   VSS   VDD  sg13_hv_pmos w=400u l=0.4u ng=40 ; follower sinks the clamp current, 2 mA at 40 pC
 xmks   CLD   CLG   CLK   VDD  sg13_hv_pmos w=4u l=0.4u  ; 1/100 sense copy of the follower

@@ -44,6 +44,9 @@ xcsum     SUM       VSS                          cparasitic c=50f             ; 
 * C_TAC charge, and the follower below holds SUM. Offsets of the two set the reset level.
 * The input switches follow TAC_RST and its complement directly, so neither op-amp
 * input is ever left floating; a floating input stopped the channel's operating point.
+* Their edges can overlap for one inverter delay, briefly joining SUM to TAC_OUT and the
+* two references. The charge moved then is part of the release pedestal, which the
+* channel benches take as the reset level of each event.
 xsa       SUM       rst_b     minus     VSS      sg13_hv_nmos w=1u    l=0.45u ; small, injects into SUM
 xsb       TAC_OUT   TAC_RST   minus     VSS      sg13_hv_nmos w=1u    l=0.45u ; small switch
 xsc       VREF_TAC  rst_b     plus      VSS      sg13_hv_nmos w=1u    l=0.45u ; small switch
