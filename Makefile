@@ -11,9 +11,19 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SYMBOLS := $(patsubst design/%.spice,xschem/%.sym,$(wildcard design/*.spice))
 
-.PHONY: all netlist symbols diagram demo check test clean
+.PHONY: all deps netlist symbols diagram demo check test clean
 
 all: netlist
+
+# ----------------------------------------------------------------------------
+# Pinned Python packages
+# ----------------------------------------------------------------------------
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Netlist
@@ -38,13 +48,13 @@ diagram: netlist
 # ----------------------------------------------------------------------------
 # Demo: a 10 pC event at the typical corner
 # ----------------------------------------------------------------------------
-demo: netlist
+demo: deps netlist
 	$(PYTHON) python/heiboost/demo.py
 
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 check: netlist test

@@ -9,7 +9,7 @@ csp_loop: CSP feedback loop gain with the detector
 vdd    vdd    0      {vdd}
 ibias  vdd    ibias  10u
 rbias  vdd    ibias  1g
-xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_bias vref_tac vtac_low vq_rep vb_lpf vsw_fb vb_fb vdd 0 bias
+xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_bias vref_tac vtac_low vq_rep vb_lpf vsw_fb vb_fb 0 vin_rep vdd 0 bias
 xcsp   in csp_out sum rst clamp vplus vsw_fb vb_fb ib_csp vdd 0 csp_core
 vtest  vplus  vref_bias dc 0 ac 1
 

@@ -27,7 +27,7 @@ rtest  tdrive test   50
 * TAC_RST is held at 3.3 V, a logic high at every corner, so at the 3.0 V and 3.6 V corners
 * it steps to the rail when released.
 .ic v(sat)=0 v(xchan.rst)=0 v(xchan.hold)=0 v(xchan.xfer)=0 v(xchan.tac_rst)=3.3
-+ v(ft_valid)=0 v(pileup)=0
++ v(ft_valid)=0 v(pileup)=0 v(xchan.pon)=0
 
 * output loads
 cout   csp_out 0     2p

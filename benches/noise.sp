@@ -14,7 +14,7 @@ noise: ENC of the CSP with the 4 pF detector
 vdd    vdd    0      {vdd}
 ibias  vdd    ibias  10u
 rbias  vdd    ibias  1g
-xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_in vref_tac vtac_low vq_rep vb_lpf vsw_fb vb_fb vdd 0 bias
+xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_in vref_tac vtac_low vq_rep vb_lpf vsw_fb vb_fb 0 vin_rep vdd 0 bias
 xcsp   in csp_out sum rst clamp vref_in vsw_fb vb_fb ib_csp vdd 0 csp_core
 xcmp   csp_out vq_rep sat ib_cmp vdd 0 comparator
 xbl    csp_out sum x hold xfer drift vb_lpf vdd 0 baseline

@@ -11,9 +11,9 @@ vdd       vdd       0         {vdd}
 * Integrating mode at three output levels
 * ----------------------------------------------------------------------------
 
-* The integrator has no DC path around C_TAC, so a 1 Gohm resistor from TAC_OUT to SUM
-* closes the loop at DC only (its corner with C_TAC is near 16 Hz, far below crossover).
-* A nanoamp through it sets the output level. A larger resistor loses its current to gmin.
+* The integrator has no DC path around C_TAC. A 1e9 H inductor in series with a level
+* source closes the loop at DC only, so the op-amp holds SUM at VREF_TAC and TAC_OUT
+* at VREF_TAC plus the level source, and the loop is open above a few hertz.
 
 * output near 0.3 V
 xtac_lo   sum_lo    out_lo    0         ref_lo    low_lo    ib_lo     vdd  0  tac
@@ -23,8 +23,8 @@ rref_lo   refs_lo   refr_lo   100k
 vac_lo    refr_lo   ref_lo    dc 0 ac 1
 vlow_lo   lows_lo   0         dc 0.3
 rlow_lo   lows_lo   low_lo    100k
-rdc_lo    out_lo    sum_lo    1e9
-iset_lo   0         sum_lo    dc 0.3n
+ldc_lo   out_lo    dc_lo    1e9
+vdc_lo   dc_lo     sum_lo   dc -0.3
 xcx_lo    sum_lo    x_lo      cap_cmim w=25.8u l=25.8u
 vx_lo     x_lo      0         dc 1.0
 cl_lo     out_lo    0         2p
@@ -37,8 +37,8 @@ rref_mid  refs_mid  refr_mid  100k
 vac_mid   refr_mid  ref_mid   dc 0 ac 1
 vlow_mid  lows_mid  0         dc 0.3
 rlow_mid  lows_mid  low_mid   100k
-rdc_mid   out_mid   sum_mid   1e9
-iset_mid  sum_mid   0         dc 0.9n
+ldc_mid   out_mid    dc_mid    1e9
+vdc_mid   dc_mid     sum_mid   dc 0.9
 xcx_mid   sum_mid   x_mid     cap_cmim w=25.8u l=25.8u
 vx_mid    x_mid     0         dc 1.0
 cl_mid    out_mid   0         2p
@@ -51,8 +51,8 @@ rref_hi   refs_hi   refr_hi   100k
 vac_hi    refr_hi   ref_hi    dc 0 ac 1
 vlow_hi   lows_hi   0         dc 0.3
 rlow_hi   lows_hi   low_hi    100k
-rdc_hi    out_hi    sum_hi    1e9
-iset_hi   sum_hi    0         dc 2.1n
+ldc_hi   out_hi    dc_hi    1e9
+vdc_hi   dc_hi     sum_hi   dc 2.1
 xcx_hi    sum_hi    x_hi      cap_cmim w=25.8u l=25.8u
 vx_hi     x_hi      0         dc 1.0
 cl_hi     out_hi    0         2p
@@ -73,9 +73,6 @@ xcx_rst   sum_rst   x_rst     cap_cmim w=25.8u l=25.8u
 vx_rst    x_rst     0         dc 1.0
 cl_rst    out_rst   0         2p
 
-* Newton needs the output levels as a starting point at tight reltol.
-.nodeset v(out_lo)=0.3 v(out_mid)=1.5 v(out_hi)=2.7 v(out_rst)=0.3
-.nodeset v(sum_lo)=0.6 v(sum_mid)=0.6 v(sum_hi)=0.6 v(sum_rst)=0.6
 
 .options method=gear reltol=1e-4
 
@@ -84,10 +81,6 @@ cl_rst    out_rst   0         2p
 * ----------------------------------------------------------------------------
 .control
 save v(sum_lo) v(ref_lo) v(sum_mid) v(ref_mid) v(sum_hi) v(ref_hi) v(out_rst) v(low_rst) v(out_lo) v(out_mid) v(out_hi)
-* A loose first solution seeds the tight one, which gmin stepping misses at ff.
-option reltol=1e-3
-op
-option reltol=1e-4
 op
 echo "out_lo_v = $&v(out_lo)"
 echo "out_mid_v = $&v(out_mid)"

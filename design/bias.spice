@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt bias IBIAS IB_CSP IB_CMP IB_TAC IB_CTL VREF_IN VREF_TAC VTAC_LOW VQ_REP
-+ VB_LPF VSW_FB VB_FB VDD VSS
++ VB_LPF VSW_FB VB_FB PON VIN_REP VDD VSS
 
 * ----------------------------------------------------------------------------
 * Input diode and block currents
@@ -24,9 +24,17 @@ xmpq   VQ_REP PB   VDD   VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA, as the CSP level
 xmq    VQ_REP VQ_REP VR  VSS  sg13_hv_nmos w=1u l=10u   ; replica of the level-shift follower
 xmps   VSW_FB PB   VDD   VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA
 xmsr   VSW_FB VSW_FB VR  VSS  sg13_hv_nmos w=1u l=1u    ; switch replica, about 0.15 V overdrive
-xmr    VR    VR    VSS   VSS  sg13_hv_nmos w=6u l=1u    ; VREF_IN near 0.7 V at 2 uA
+xmr1   VR    VR    VSS   VSS  sg13_hv_nmos w=3u l=1u    ; VREF_IN near 0.7 V at 2 uA, unit 1 of 2
+xmr2   VR    VR    VSS   VSS  sg13_hv_nmos w=3u l=1u    ; unit 2 of 2
 xmfl   VREF_IN VB_FB VR  VR   sg13_hv_pmos w=0.15u l=100u ; 7.5 pA at most, 3.5 Gohm near zero; small gate for low gate noise
 xcref  VREF_IN VSS       cap_cmim w=81.6u l=81.6u       ; 10 pF, 35 ms with the 3.5 Gohm
+
+* ----------------------------------------------------------------------------
+* Power-on references
+* ----------------------------------------------------------------------------
+xmbyp  VREF_IN PON VR    VSS  sg13_hv_nmos w=1u l=0.45u ; bypasses the 35 ms filter during PON
+xmpv   VIN_REP PB  VDD   VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA
+xmv    VIN_REP VIN_REP VSS VSS sg13_hv_nmos w=3u l=1u   ; one VR unit at twice its current, about 25 mV above VR
 
 * ----------------------------------------------------------------------------
 * Feedback resistor gate

@@ -77,7 +77,7 @@ xmn3 nbot y  vdd  vss sg13_hv_nmos w=0.6u l=0.45u   ; feedback sets the lower tr
 * Phase logic
 * ============================================================================
 
-.subckt ctrl SAT CLAMP DRIFT RST HOLD XFER TAC_RST FT_VALID PILEUP IB_CTL VDD VSS
+.subckt ctrl SAT CLAMP DRIFT IN VIN_REP RST HOLD XFER TAC_RST FT_VALID PILEUP PON IB_CTL VDD VSS
 
 * bias reference and timer sources
 * Each timer source is steered, never switched off, so the mirror stays in
@@ -87,6 +87,28 @@ xmsrcx  xsrc   IB_CTL VDD VDD sg13_hv_pmos w=2u l=4u    ; transfer timer source,
 xmsrcf  fsrc   IB_CTL VDD VDD sg13_hv_pmos w=2u l=4u    ; flat-top timer source, 1:1
 xmsrcr  rsrc   IB_CTL VDD VDD sg13_hv_pmos w=2u l=4u    ; recovery timer source, 1:1
 xcbias  VDD    IB_CTL cap_cmim w=18u l=18u               ; 0.5 pF steadies the gate line against switch edges
+
+* ----------------------------------------------------------------------------
+* Power-on one-shot
+* ----------------------------------------------------------------------------
+
+* The ramp starts empty with the supply and charges from a fifth of a timer
+* source, so PON is high from the first volts of VDD until about 30 us.
+xmpo1   pramp   IB_CTL pstack1 VDD sg13_hv_pmos w=2u l=4u  ; stack of five timer units, about 0.2 uA
+xmpo2   pstack1 IB_CTL pstack2 VDD sg13_hv_pmos w=2u l=4u  ; unit
+xmpo3   pstack2 IB_CTL pstack3 VDD sg13_hv_pmos w=2u l=4u  ; unit
+xmpo4   pstack3 IB_CTL pstack4 VDD sg13_hv_pmos w=2u l=4u  ; unit
+xmpo5   pstack4 IB_CTL VDD     VDD sg13_hv_pmos w=2u l=4u  ; unit
+xcpo    pramp   VSS    cap_cmim w=40u l=40u                ; 2.4 pF, about 25 us to the Schmitt trip
+xspo    pramp   pon_i   VDD VSS ctrl_schmitt
+xipo1   pon_i   pon_n   VDD VSS ctrl_inv nw=1u pw=2u
+xipo2   pon_n   PON     VDD VSS ctrl_inv nw=2u pw=4u
+
+* IN starts with no charge, and only the feedback resistor could bring it the
+* 1.6 pC of idle, over milliseconds. The switch holds IN on a replica a few
+* tens of mV above VREF_IN, so the CSP output sits low and the first reset
+* after PON removes the surplus with the sinks.
+xmpin   IN      PON     VIN_REP VSS sg13_hv_nmos w=1u l=0.45u ; small, n+ on IN, off at -0.7 V V_GS after PON
 
 * input conditioning
 xisat1  SAT     sat_n   VDD VSS ctrl_inv nw=1u pw=2u
@@ -124,7 +146,7 @@ xixt3   xt2    xdone_n VDD VSS ctrl_inv
 
 * cleared by SAT, which wins; set only when the flat-top timer expires
 xltac   fdone  tac_q   sat_n  tac_n VDD VSS ctrl_oai21
-xitac   tac_n  tac_q   VDD VSS ctrl_inv
+xitac   tac_n  pon_n  tac_q   VDD VSS ctrl_nand2          ; PON holds the latch set
 
 * Flat top runs whenever TAC_RST is low and neither SAT nor the hold latch is
 * active. The low trip point on tac_n again makes any non-idle DC state start
@@ -134,7 +156,7 @@ xnfrun  tac_n sat_n hold_n frun_n VDD VSS ctrl_nand3 nw=6u pw=0.42u pl=2u
 xmfsw   framp  frun_n fsrc  fsrc sg13_hv_pmos w=1u   l=0.4u  ; own well, body effect would eat the headroom
 xmfdump VSS    ft_i   fsrc  fsrc sg13_hv_pmos w=1u   l=0.4u  ; steers the idle current to ground
 xmfdis  framp  frun_n VSS   VSS sg13_hv_nmos w=1u   l=0.45u  ; ramp discharge
-xcf     framp  VSS    cap_cmim w=35u l=35u                   ; 1.8 pF for about 3 us
+xcf     framp  VSS    cap_cmim w=40u l=40u                   ; 2.4 pF for about 3 us
 
 xift1   framp  ft1     VDD VSS ctrl_inv nw=0.5u nl=2u pw=1.5u pl=2u
 xift2   ft1    fdone   VDD VSS ctrl_inv
@@ -160,7 +182,11 @@ xnrec   rrun_n rdone   recent VDD VSS ctrl_nor2
 * phase decode
 xixfer  xrun_n xfer_i  VDD VSS ctrl_inv
 xift    frun_n ft_i    VDD VSS ctrl_inv
-xnbusy  xfer_i ft_i    recent busy_n VDD VSS ctrl_nor3
+* PON counts as busy, so the first flat top after power-on, which carries the
+* start-up charge and not an event, is flagged by PILEUP.
+xnwin   recent  pon_i   window_n VDD VSS ctrl_nor2
+xiwin   window_n window VDD VSS ctrl_inv
+xnbusy  xfer_i ft_i    window busy_n VDD VSS ctrl_nor3
 
 * XFER and FT_VALID drop as soon as SAT rises, so the busy flag is stretched
 * by a slow pull-down into about 50 ns before it is compared with SAT.
@@ -178,7 +204,7 @@ xipset  pset_n  pset    VDD VSS ctrl_inv
 xiftlow FT_VALID ft_low  VDD VSS ctrl_inv
 xnpclr  tac_q   ft_low  keep   VDD VSS ctrl_nand2
 xlpile  pile_q  keep    pset   pile_n VDD VSS ctrl_aoi21
-xipile  pile_n  pile_q  VDD VSS ctrl_inv
+xipile  pile_n  pon_i   pile_q  VDD VSS ctrl_nor2     ; PON clears the latch
 
 * ----------------------------------------------------------------------------
 * RST release after TAC_RST
@@ -191,7 +217,7 @@ xmdup   dly     tac_low VDD VDD sg13_hv_pmos w=1u   l=0.4u   ; fast reset of the
 xmddn   dly     tac_low VSS VSS sg13_hv_nmos w=0.3u l=8u     ; slow fall sets the lag
 xcd     dly     VSS     cap_cmim w=9u l=9u                   ; 120 fF delay load
 xidly   dly     tac_gone VDD VSS ctrl_inv
-xnrst   sat_b   tac_gone rst_n VDD VSS ctrl_nand2
+xnrst   sat_b   tac_gone pon_n rst_n VDD VSS ctrl_nand3  ; no reset during PON
 
 * ============================================================================
 * Output drivers

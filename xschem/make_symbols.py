@@ -23,8 +23,8 @@ BLOCKS = {
     "comparator": (["comparator"], {"OUT", "VQ_REP", "IB_CMP"}),
     "baseline":   (["baseline"], {"OUT", "HOLD", "XFER", "VB_LPF"}),
     "tac":        (["tac"], {"SUM", "TAC_RST", "VREF_TAC", "VTAC_LOW", "IB_TAC"}),
-    "ctrl":       (["ctrl"], {"SAT", "CLAMP", "DRIFT", "IB_CTL"}),
-    "bias":       (["bias"], {"IBIAS"}),
+    "ctrl":       (["ctrl"], {"SAT", "CLAMP", "DRIFT", "IN", "VIN_REP", "IB_CTL"}),
+    "bias":       (["bias"], {"IBIAS", "PON"}),
 }
 
 PITCH = 20

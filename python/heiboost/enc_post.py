@@ -27,7 +27,7 @@ GROUPS = [
     ("cascodes_load",    r"xcsp\.xamp\.xm([5-9]|10)\."),
     ("amplifier_bias",   r"xcsp\.xamp\."),
     ("feedback",         r"xcsp\.xm(f|s|ls|lsb|plb|nlb|sgp|sgn|inv|ipv)\."),
-    ("reference_filter", r"xbias\.(xmfl|xmr|xcref)\."),
+    ("reference_filter", r"xbias\.(xmfl|xmr\d?|xcref)\."),
     ("reset_sinks",      r"xcsp\.xsink\."),
     ("input_clamp",      r"xcsp\."),
     ("bias",             r"xbias\."),
