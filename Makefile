@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SYMBOLS := $(patsubst design/%.spice,xschem/%.sym,$(wildcard design/*.spice))
 
-.PHONY: all deps netlist symbols diagram demo check test clean
+.PHONY: all deps netlist symbols diagram demo check test crossings clean
 
 all: netlist
 
@@ -62,6 +62,10 @@ check: netlist test
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Block benches at the crossings of the ranges, outside CI (record in doc/crossings.rst)
+crossings: deps netlist
+	$(SIGNOFF) run crossings/crossings.toml
 
 clean:
 	rm -rf build
