@@ -18,7 +18,8 @@ xmls   VDD   OUT   LS    VSS  sg13_hv_nmos w=1u l=10u   ; follower, V_Q = VREF_I
 xmlsb  LS    NLS   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; 1 uA follower bias
 xmplb  NLS   IB_CSP VDD  VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA
 xmnlb  NLS   NLS   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; mirror diode
-xmf    LS    VB_FB FB    FB   sg13_hv_pmos w=0.15u l=40u ; 19 pA at most, 1.4 Gohm near zero; small gate for low gate noise
+xmf    LS    VB_FB FB    FB   sg13_hv_pmos w=0.15u l=80u ; feedback
+xcfg   VB_FB VSS         cap_cmim w=58u l=58u           ; 5 pF
 xms    IN    SWG   FB    VSS  sg13_hv_nmos w=0.5u l=1u  ; self-cutting series switch, n+ on IN
 xmsgp  SWG   RSTB  VSW_FB VSS sg13_hv_nmos w=0.5u l=0.45u ; passes VSW_FB between resets
 xmsgn  SWG   RST   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ; pulls the switch gate low in a reset
