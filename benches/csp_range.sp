@@ -81,7 +81,7 @@ idetd  0      detd   pwl(0 0 2u 0 2.01u 0.5u)
 .include design/csp_amp.spice
 .include design/sinks.spice
 .include design/csp_core.spice
-.tran 5n 18u
+.tran 5n 20u
 
 .csparam half={vdd/2}
 

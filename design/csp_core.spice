@@ -18,8 +18,13 @@ xmls   VDD   OUT   LS    VSS  sg13_hv_nmos w=1u l=10u   ; follower, V_Q = VREF_I
 xmlsb  LS    NLS   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; 1 uA follower bias
 xmplb  NLS   IB_CSP VDD  VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA
 xmnlb  NLS   NLS   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; mirror diode
-xmf    LS    VB_FB FB    FB   sg13_hv_pmos w=0.15u l=80u ; feedback
-xcfg   VB_FB VSS         cap_cmim w=58u l=58u           ; 5 pF
+xmf    LS    VB_FB FB    FB   sg13_hv_pmos w=0.15u l=80u ; about 0.6 Gohm near zero
+xcfg   VB_FB VSS         cap_cmim w=58u l=58u           ; 5 pF, quiet feedback gate
+
+* The feedback device is a distributed RC line: a longer channel raises its
+* resistance but its gate capacitance adds induced gate noise, so 80 um is the
+* minimum of the two (about 50 e). Without xcfg the 5 nA gate bias couples its
+* shot noise into IN through that capacitance.
 xms    IN    SWG   FB    VSS  sg13_hv_nmos w=0.5u l=1u  ; self-cutting series switch, n+ on IN
 xmsgp  SWG   RSTB  VSW_FB VSS sg13_hv_nmos w=0.5u l=0.45u ; passes VSW_FB between resets
 xmsgn  SWG   RST   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ; pulls the switch gate low in a reset
