@@ -10,7 +10,7 @@ vdd    vdd    0      {vdd}
 ibias  vdd    ibias  10u
 rbias  vdd    ibias  1g
 xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_bias vref_tac vtac_low vq_rep vb_lpf vsw_fb vb_fb 0 vin_rep vdd 0 bias
-xcsp   in csp_out sum rst clamp vplus vsw_fb vb_fb ib_csp vdd 0 csp_core
+xcsp   in in csp_out sum rst clamp vplus vsw_fb vb_fb ib_csp vdd 0 csp
 vtest  vplus  vref_bias dc 0 ac 1
 
 * the loads of the channel on CSP_OUT
@@ -30,9 +30,8 @@ rdet   det    in     50
 xctest in     test   cap_cmim w=25.8u l=25.8u
 rtest  test   0      50
 
-.include design/csp_amp.spice
-.include design/sinks.spice
 .include design/csp_core.spice
+.include design/csp.spice
 
 .ac dec 40 1k 1g
 

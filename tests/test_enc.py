@@ -97,7 +97,7 @@ def test_post_prints_total_and_groups(tmp_path):
     total = np.sqrt(pair ** 2 + other ** 2)
     write_raw(tmp_path / "noise_spectra.raw",
               ["frequency", "inoise_spectrum", "onoise_spectrum",
-               "onoise_n.xchan.xcsp.xamp.xm1.nsg13_hv_pmos", "onoise_n.xchan.xcsp.xamp.xm1.nsg13_hv_pmos_flicker",
+               "onoise_n.xchan.xcsp.xcore.xm1.nsg13_hv_pmos", "onoise_n.xchan.xcsp.xcore.xm1.nsg13_hv_pmos_flicker",
                "onoise_rtest"],
               [[f, 0.0, t, p, p, o] for f, t, p, o in zip(frequency, total, pair, other)])
     write_raw(tmp_path / "transfer.raw", ["frequency", "v(csp_out)"],

@@ -43,13 +43,14 @@ C {lab_pin.sym} -480 220 0 1 {name=l12 sig_type=std_logic lab=VB_FB}
 C {lab_pin.sym} -480 240 0 1 {name=l13 sig_type=std_logic lab=VIN_REP}
 C {lab_pin.sym} -480 260 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -480 280 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {csp_core.sym} 0 0 0 0 {name=xcsp}
+C {csp.sym} 0 0 0 0 {name=xcsp}
 C {lab_pin.sym} -120 20 0 0 {name=l15 sig_type=std_logic lab=IN}
-C {lab_pin.sym} -120 40 0 0 {name=l16 sig_type=std_logic lab=RST}
-C {lab_pin.sym} -120 60 0 0 {name=l17 sig_type=std_logic lab=VREF_IN}
-C {lab_pin.sym} -120 80 0 0 {name=l18 sig_type=std_logic lab=VSW_FB}
-C {lab_pin.sym} -120 100 0 0 {name=l19 sig_type=std_logic lab=VB_FB}
-C {lab_pin.sym} -120 120 0 0 {name=l20 sig_type=std_logic lab=IB_CSP}
+C {lab_pin.sym} -120 40 0 0 {name=l16 sig_type=std_logic lab=IN}
+C {lab_pin.sym} -120 60 0 0 {name=l17 sig_type=std_logic lab=RST}
+C {lab_pin.sym} -120 80 0 0 {name=l18 sig_type=std_logic lab=VREF_IN}
+C {lab_pin.sym} -120 100 0 0 {name=l19 sig_type=std_logic lab=VSW_FB}
+C {lab_pin.sym} -120 120 0 0 {name=l20 sig_type=std_logic lab=VB_FB}
+C {lab_pin.sym} -120 140 0 0 {name=l85 sig_type=std_logic lab=IB_CSP}
 C {lab_pin.sym} 120 20 0 1 {name=l21 sig_type=std_logic lab=CSP_OUT}
 C {lab_pin.sym} 120 40 0 1 {name=l22 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 120 60 0 1 {name=l23 sig_type=std_logic lab=CLAMP}

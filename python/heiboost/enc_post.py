@@ -22,13 +22,13 @@ TAU = 1e-6
 
 # first match wins; paths are those of the channel netlist
 GROUPS = [
-    ("input_pair",       r"xcsp\.xamp\.xm[12]\."),
-    ("folding_sinks",    r"xcsp\.xamp\.xm[34]\."),
-    ("cascodes_load",    r"xcsp\.xamp\.xm([5-9]|10)\."),
-    ("amplifier_bias",   r"xcsp\.xamp\."),
+    ("input_pair",       r"xcsp\.xcore\.xm[12]\."),
+    ("folding_sinks",    r"xcsp\.xcore\.xm[34]\."),
+    ("cascodes_load",    r"xcsp\.xcore\.xm([5-9]|10)\."),
+    ("reset_sinks",      r"xcsp\.(xcore\.xs|xms[rc]\.)"),
+    ("amplifier_bias",   r"xcsp\.xcore\."),
     ("feedback",         r"xcsp\.xm(f|s|ls|lsb|plb|nlb|sgp|sgn|inv|ipv)\."),
     ("reference_filter", r"xbias\.(xmfl|xmr\d?|xcref)\."),
-    ("reset_sinks",      r"xcsp\.xsink\."),
     ("input_clamp",      r"xcsp\."),
     ("bias",             r"xbias\."),
     ("test_hold",        r"^onoise_(rtest|vtest)"),

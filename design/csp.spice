@@ -1,0 +1,51 @@
+* ============================================================================
+* csp.spice  CSP with its feedback network, clamp and sink bias
+* ============================================================================
+
+.subckt csp IN SINK_IN OUT ISINK_TAC RST CLAMP VREF_IN VSW_FB VB_FB IB_CSP VDD VSS
+
+* ----------------------------------------------------------------------------
+* Drawn core and sink bias
+* ----------------------------------------------------------------------------
+xcore  IN    SINK_IN VREF_IN OUT ISINK_TAC RST IB_CSP SREF SCAS VDD VSS csp_core
+xmsr   SREF  IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA sink reference
+xmsc   SCAS  IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA cascode bias
+xcwin  IN    VSS         cparasitic c=60f               ; input wiring outside the drawn core
+
+* ----------------------------------------------------------------------------
+* DC feedback: level shift, PMOS resistor, series switch
+* ----------------------------------------------------------------------------
+xmls   VDD   OUT   LS    VSS  sg13_hv_nmos w=1u l=10u   ; follower, V_Q = VREF_IN + 1.3 V
+xmlsb  LS    NLS   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; 1 uA follower bias
+xmplb  NLS   IB_CSP VDD  VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA
+xmnlb  NLS   NLS   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; mirror diode
+xmf    LS    VB_FB FB    FB   sg13_hv_pmos w=0.15u l=80u ; about 0.6 Gohm near zero
+xcfg   VB_FB VSS         cap_cmim w=58u l=58u           ; 5 pF, quiet feedback gate
+
+* The feedback device is a distributed RC line: a longer channel raises its
+* resistance but its gate capacitance adds induced gate noise, so 80 um is the
+* minimum of the two (about 50 e). Without xcfg the 5 nA gate bias couples its
+* shot noise into IN through that capacitance.
+xms    IN    SWG   FB    VSS  sg13_hv_nmos w=0.5u l=1u  ; self-cutting series switch, n+ on IN
+xmsgp  SWG   RSTB  VSW_FB VSS sg13_hv_nmos w=0.5u l=0.45u ; passes VSW_FB between resets
+xmsgn  SWG   RST   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ; pulls the switch gate low in a reset
+xminv  RSTB  RST   VSS   VSS  sg13_hv_nmos w=1u l=0.45u ; local inverter
+xmipv  RSTB  RST   VDD   VDD  sg13_hv_pmos w=2u l=0.4u  ; local inverter
+
+* ----------------------------------------------------------------------------
+* Input clamp, n+ only on IN
+* ----------------------------------------------------------------------------
+xmcl   IN    IN    CLK   VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; 1 uA at about 3.8 V (27 C), 3.65 V (85 C), 3.95 V (-20 C)
+xmkb   CLK   IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA into the clamp node
+xmk    CLK   CLG   VSS   VDD  sg13_hv_pmos w=400u l=0.4u ng=40 ; follower sinks the clamp current, 2 mA at 40 pC
+xmks   CLD   CLG   CLK   VDD  sg13_hv_pmos w=4u l=0.4u  ; 1/100 sense copy of the follower
+xmkd   CLD   CLD   VSS   VSS  sg13_hv_nmos w=1u l=2u    ; sense diode
+xmgb   CLG   IB_CSP VDD  VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA
+xmg1   CLG   CLG   CLM   VSS  sg13_hv_nmos w=1u l=8u    ; reference stack, about 2.2 V
+xmg2   CLM   CLM   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; reference stack
+xmcs   CLS   CLD   VSS   VSS  sg13_hv_nmos w=1u l=2u    ; mirrors the sense current
+xmcp   CLS   IB_CSP VDD  VDD  sg13_hv_pmos w=0.4u l=10u ; 40 nA threshold, about twice the idle sense current
+xmci1  CLAMP CLS   VSS   VSS  sg13_hv_nmos w=1u l=0.45u ; output inverter
+xmci2  CLAMP CLS   VDD   VDD  sg13_hv_pmos w=2u l=0.4u  ; output inverter
+
+.ends csp
