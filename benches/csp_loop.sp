@@ -9,8 +9,8 @@ csp_loop: CSP feedback loop gain with the detector
 vdd    vdd    0      {vdd}
 ibias  vdd    ibias  10u
 rbias  vdd    ibias  1g
-xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_bias vref_tac vtac_low vq_rep vb_lpf vsw_fb vb_fb 0 vin_rep vdd 0 bias
-xcsp   in in csp_out sum rst clamp vplus vsw_fb vb_fb ib_csp vdd 0 csp
+xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_bias vref_tac vtac_low vq_rep vb_lpf vsw_fb vb_fb 0 vdd 0 bias
+xcsp  in in csp_out sum rst clamp 0 vplus vsw_fb vb_fb ib_csp vdd 0 csp
 vtest  vplus  vref_bias dc 0 ac 1
 
 * the loads of the channel on CSP_OUT

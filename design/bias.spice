@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt bias IBIAS IB_CSP IB_CMP IB_TAC IB_CTL VREF_IN VREF_TAC VTAC_LOW VQ_REP
-+ VB_LPF VSW_FB VB_FB PON VIN_REP VDD VSS
++ VB_LPF VSW_FB VB_FB PON VDD VSS
 
 * ----------------------------------------------------------------------------
 * Input diode and block currents
@@ -30,11 +30,9 @@ xmfl   VREF_IN VB_FB VR  VR   sg13_hv_pmos w=0.15u l=100u ; 7.5 pA at most, 3.5 
 xcref  VREF_IN VSS       cap_cmim w=81.6u l=81.6u       ; 10 pF, 35 ms with the 3.5 Gohm
 
 * ----------------------------------------------------------------------------
-* Power-on references
+* Power-on bypass
 * ----------------------------------------------------------------------------
 xmbyp  VREF_IN PON VR    VSS  sg13_hv_nmos w=1u l=0.45u ; bypasses the 35 ms filter during PON
-xmpv   VIN_REP PB  VDD   VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA
-xmv    VIN_REP VIN_REP VSS VSS sg13_hv_nmos w=3u l=1u   ; one VR unit at twice its current, about 25 mV above VR
 
 * ----------------------------------------------------------------------------
 * Feedback resistor gate

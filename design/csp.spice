@@ -2,12 +2,12 @@
 * csp.spice  CSP with its feedback network, clamp and sink bias
 * ============================================================================
 
-.subckt csp IN SINK_IN OUT ISINK_TAC RST CLAMP VREF_IN VSW_FB VB_FB IB_CSP VDD VSS
+.subckt csp IN SINK_IN OUT ISINK_TAC RST CLAMP PON VREF_IN VSW_FB VB_FB IB_CSP VDD VSS
 
 * ----------------------------------------------------------------------------
 * Drawn core and sink bias
 * ----------------------------------------------------------------------------
-xcore  IN    SINK_IN VREF_IN OUT ISINK_TAC RST IB_CSP SREF SCAS VDD VSS csp_core
+xcore  IN    SINK_IN VREF_IN OUT ISINK_TAC RST PON IB_CSP SREF SCAS VDD VSS csp_core
 xmsr   SREF  IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA sink reference
 xmsc   SCAS  IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA cascode bias
 xcwin  IN    VSS         cparasitic c=60f               ; input wiring outside the drawn core
@@ -27,6 +27,12 @@ xcfg   VB_FB VSS         cap_cmim w=58u l=58u           ; 5 pF, quiet feedback g
 * minimum of the two (about 50 e). Without xcfg the 5 nA gate bias couples its
 * shot noise into IN through that capacitance.
 xms    IN    SWG   FB    VSS  sg13_hv_nmos w=0.5u l=1u  ; self-cutting series switch, n+ on IN
+
+* From 0 V, only the feedback resistor could bring IN its idle charge of about
+* 1.6 pC, over milliseconds. During PON this switch closes the DC loop around
+* the level shift with a few kilohms, so IN settles on VREF_IN and OUT on V_Q
+* within microseconds, and the amplifier never saturates.
+xmpor  IN    PON   LS    VSS  sg13_hv_nmos w=1u l=0.45u ; n+ on IN, off with PON low
 xmsgp  SWG   RSTB  VSW_FB VSS sg13_hv_nmos w=0.5u l=0.45u ; passes VSW_FB between resets
 xmsgn  SWG   RST   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ; pulls the switch gate low in a reset
 xminv  RSTB  RST   VSS   VSS  sg13_hv_nmos w=1u l=0.45u ; local inverter

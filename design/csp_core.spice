@@ -4,7 +4,7 @@
 * The drawn core. The input sink's drain has its own port, SINK_IN, which the
 * level above ties to IN, so a bench can measure the reset current there.
 
-.subckt csp_core IN SINK_IN VREF_IN OUT ISINK_TAC RST IB SREF SCAS VDD VSS
+.subckt csp_core IN SINK_IN VREF_IN OUT ISINK_TAC RST PON IB SREF SCAS VDD VSS
 
 * ============================================================================
 * Amplifier
@@ -22,6 +22,12 @@ xrpb2  PB1   PB2   VDD   rhigh w=0.5u l=368u
 xrpb3  PB2   PB3   VDD   rhigh w=0.5u l=368u
 xrpb4  PB3   PBF   VDD   rhigh w=0.5u l=368u
 xcpb   PBF   VDD         cap_cmim w=58u l=58u                    ; 5 pF
+
+* The 20 us filter would leave the amplifier unbiased at the end of PON, so
+* PON shorts it.
+xmbyp  PBF   PONB  IB    VDD  sg13_hv_pmos w=2u   l=0.4u         ; filter bypass during PON
+xmbyi  PONB  PON   VSS   VSS  sg13_hv_nmos w=1u   l=0.45u        ; local inverter
+xmbyq  PONB  PON   VDD   VDD  sg13_hv_pmos w=2u   l=0.4u         ; local inverter
 
 * sink diode, 10 uA
 xmpc   NCP   PBF   VDD   VDD  sg13_hv_pmos w=8u   l=2u           ; one PMOS unit

@@ -77,7 +77,7 @@ xmn3 nbot y  vdd  vss sg13_hv_nmos w=0.6u l=0.45u   ; feedback sets the lower tr
 * Phase logic
 * ============================================================================
 
-.subckt ctrl SAT CLAMP DRIFT IN VIN_REP RST HOLD XFER TAC_RST FT_VALID PILEUP PON IB_CTL VDD VSS
+.subckt ctrl SAT CLAMP DRIFT RST HOLD XFER TAC_RST FT_VALID PILEUP PON IB_CTL VDD VSS
 
 * bias reference and timer sources
 * Each timer source is steered, never switched off, so the mirror stays in
@@ -93,22 +93,20 @@ xcbias  VDD    IB_CTL cap_cmim w=18u l=18u               ; 0.5 pF steadies the g
 * ----------------------------------------------------------------------------
 
 * The ramp starts empty with the supply and charges from a fifth of a timer
-* source, so PON is high from the first volts of VDD until about 30 us.
+* source, so PON is high from the first volts of VDD until about 30 us. A
+* long-channel inverter senses the ramp, as in the other timers; a Schmitt
+* trigger snapping on the capacitor node stopped ngspice's transient.
 xmpo1   pramp   IB_CTL pstack1 VDD sg13_hv_pmos w=2u l=4u  ; stack of five timer units, about 0.2 uA
 xmpo2   pstack1 IB_CTL pstack2 VDD sg13_hv_pmos w=2u l=4u  ; unit
 xmpo3   pstack2 IB_CTL pstack3 VDD sg13_hv_pmos w=2u l=4u  ; unit
 xmpo4   pstack3 IB_CTL pstack4 VDD sg13_hv_pmos w=2u l=4u  ; unit
 xmpo5   pstack4 IB_CTL VDD     VDD sg13_hv_pmos w=2u l=4u  ; unit
-xcpo    pramp   VSS    cap_cmim w=40u l=40u                ; 2.4 pF, about 25 us to the Schmitt trip
-xspo    pramp   pon_i   VDD VSS ctrl_schmitt
-xipo1   pon_i   pon_n   VDD VSS ctrl_inv nw=1u pw=2u
-xipo2   pon_n   PON     VDD VSS ctrl_inv nw=2u pw=4u
-
-* IN starts with no charge, and only the feedback resistor could bring it the
-* 1.6 pC of idle, over milliseconds. The switch holds IN on a replica a few
-* tens of mV above VREF_IN, so the CSP output sits low and the first reset
-* after PON removes the surplus with the sinks.
-xmpin   IN      PON     VIN_REP VSS sg13_hv_nmos w=1u l=0.45u ; small, n+ on IN, off at -0.7 V V_GS after PON
+xcpo    pramp   VSS    cap_cmim w=52u l=52u                ; 4 pF, about 30 us to mid-supply
+xipo0   pramp   pon_a   VDD VSS ctrl_inv nw=0.5u nl=2u pw=1.5u pl=2u
+xipo1   pon_a   pon_b   VDD VSS ctrl_inv
+xipo4   pon_b   pon_i   VDD VSS ctrl_inv
+xipo2   pon_i   pon_n   VDD VSS ctrl_inv nw=1u pw=2u
+xipo3   pon_n   PON     VDD VSS ctrl_inv nw=2u pw=4u
 
 * input conditioning
 xisat1  SAT     sat_n   VDD VSS ctrl_inv nw=1u pw=2u

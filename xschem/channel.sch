@@ -27,30 +27,30 @@ spiceprefix=X}
 C {lab_pin.sym} -200 -180 0 0 {name=l61 sig_type=std_logic lab=IN}
 C {lab_pin.sym} -200 -120 0 0 {name=l62 sig_type=std_logic lab=TEST}
 C {bias.sym} -600 0 0 0 {name=xbias}
-C {lab_pin.sym} -720 20 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} -720 40 0 0 {name=l63 sig_type=std_logic lab=PON}
-C {lab_pin.sym} -480 20 0 1 {name=l2 sig_type=std_logic lab=IB_CSP}
-C {lab_pin.sym} -480 40 0 1 {name=l3 sig_type=std_logic lab=IB_CMP}
-C {lab_pin.sym} -480 60 0 1 {name=l4 sig_type=std_logic lab=IB_TAC}
-C {lab_pin.sym} -480 80 0 1 {name=l5 sig_type=std_logic lab=IB_CTL}
-C {lab_pin.sym} -480 100 0 1 {name=l6 sig_type=std_logic lab=VREF_IN}
-C {lab_pin.sym} -480 120 0 1 {name=l7 sig_type=std_logic lab=VREF_TAC}
-C {lab_pin.sym} -480 140 0 1 {name=l8 sig_type=std_logic lab=VTAC_LOW}
-C {lab_pin.sym} -480 160 0 1 {name=l9 sig_type=std_logic lab=VQ_REP}
-C {lab_pin.sym} -480 180 0 1 {name=l10 sig_type=std_logic lab=VB_LPF}
-C {lab_pin.sym} -480 200 0 1 {name=l11 sig_type=std_logic lab=VSW_FB}
-C {lab_pin.sym} -480 220 0 1 {name=l12 sig_type=std_logic lab=VB_FB}
-C {lab_pin.sym} -480 240 0 1 {name=l13 sig_type=std_logic lab=VIN_REP}
-C {lab_pin.sym} -480 260 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -480 280 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -720 20 0 0 {name=l101 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -720 40 0 0 {name=l102 sig_type=std_logic lab=PON}
+C {lab_pin.sym} -480 20 0 1 {name=l103 sig_type=std_logic lab=IB_CSP}
+C {lab_pin.sym} -480 40 0 1 {name=l104 sig_type=std_logic lab=IB_CMP}
+C {lab_pin.sym} -480 60 0 1 {name=l105 sig_type=std_logic lab=IB_TAC}
+C {lab_pin.sym} -480 80 0 1 {name=l106 sig_type=std_logic lab=IB_CTL}
+C {lab_pin.sym} -480 100 0 1 {name=l107 sig_type=std_logic lab=VREF_IN}
+C {lab_pin.sym} -480 120 0 1 {name=l108 sig_type=std_logic lab=VREF_TAC}
+C {lab_pin.sym} -480 140 0 1 {name=l109 sig_type=std_logic lab=VTAC_LOW}
+C {lab_pin.sym} -480 160 0 1 {name=l110 sig_type=std_logic lab=VQ_REP}
+C {lab_pin.sym} -480 180 0 1 {name=l111 sig_type=std_logic lab=VB_LPF}
+C {lab_pin.sym} -480 200 0 1 {name=l112 sig_type=std_logic lab=VSW_FB}
+C {lab_pin.sym} -480 220 0 1 {name=l113 sig_type=std_logic lab=VB_FB}
+C {lab_pin.sym} -480 240 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -480 260 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {csp.sym} 0 0 0 0 {name=xcsp}
-C {lab_pin.sym} -120 20 0 0 {name=l15 sig_type=std_logic lab=IN}
-C {lab_pin.sym} -120 40 0 0 {name=l16 sig_type=std_logic lab=IN}
-C {lab_pin.sym} -120 60 0 0 {name=l17 sig_type=std_logic lab=RST}
-C {lab_pin.sym} -120 80 0 0 {name=l18 sig_type=std_logic lab=VREF_IN}
-C {lab_pin.sym} -120 100 0 0 {name=l19 sig_type=std_logic lab=VSW_FB}
-C {lab_pin.sym} -120 120 0 0 {name=l20 sig_type=std_logic lab=VB_FB}
-C {lab_pin.sym} -120 140 0 0 {name=l85 sig_type=std_logic lab=IB_CSP}
+C {lab_pin.sym} -120 20 0 0 {name=l116 sig_type=std_logic lab=IN}
+C {lab_pin.sym} -120 40 0 0 {name=l117 sig_type=std_logic lab=IN}
+C {lab_pin.sym} -120 60 0 0 {name=l118 sig_type=std_logic lab=RST}
+C {lab_pin.sym} -120 80 0 0 {name=l119 sig_type=std_logic lab=PON}
+C {lab_pin.sym} -120 100 0 0 {name=l120 sig_type=std_logic lab=VREF_IN}
+C {lab_pin.sym} -120 120 0 0 {name=l121 sig_type=std_logic lab=VSW_FB}
+C {lab_pin.sym} -120 140 0 0 {name=l122 sig_type=std_logic lab=VB_FB}
+C {lab_pin.sym} -120 160 0 0 {name=l123 sig_type=std_logic lab=IB_CSP}
 C {lab_pin.sym} 120 20 0 1 {name=l21 sig_type=std_logic lab=CSP_OUT}
 C {lab_pin.sym} 120 40 0 1 {name=l22 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 120 60 0 1 {name=l23 sig_type=std_logic lab=CLAMP}
@@ -74,21 +74,19 @@ C {lab_pin.sym} 620 60 0 1 {name=l38 sig_type=std_logic lab=DRIFT}
 C {lab_pin.sym} 620 80 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 100 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {ctrl.sym} 500 300 0 0 {name=xctl}
-C {lab_pin.sym} 380 320 0 0 {name=l65 sig_type=std_logic lab=SAT}
-C {lab_pin.sym} 380 340 0 0 {name=l66 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 380 360 0 0 {name=l67 sig_type=std_logic lab=DRIFT}
-C {lab_pin.sym} 380 380 0 0 {name=l68 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 380 400 0 0 {name=l69 sig_type=std_logic lab=VIN_REP}
-C {lab_pin.sym} 380 420 0 0 {name=l70 sig_type=std_logic lab=IB_CTL}
-C {lab_pin.sym} 620 320 0 1 {name=l75 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 620 340 0 1 {name=l76 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 620 360 0 1 {name=l77 sig_type=std_logic lab=XFER}
-C {lab_pin.sym} 620 380 0 1 {name=l78 sig_type=std_logic lab=TAC_RST}
-C {lab_pin.sym} 620 400 0 1 {name=l79 sig_type=std_logic lab=FT_VALID}
-C {lab_pin.sym} 620 420 0 1 {name=l80 sig_type=std_logic lab=PILEUP}
-C {lab_pin.sym} 620 440 0 1 {name=l81 sig_type=std_logic lab=PON}
-C {lab_pin.sym} 620 460 0 1 {name=l82 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 480 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 320 0 0 {name=l124 sig_type=std_logic lab=SAT}
+C {lab_pin.sym} 380 340 0 0 {name=l125 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 380 360 0 0 {name=l126 sig_type=std_logic lab=DRIFT}
+C {lab_pin.sym} 380 380 0 0 {name=l127 sig_type=std_logic lab=IB_CTL}
+C {lab_pin.sym} 620 320 0 1 {name=l128 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 620 340 0 1 {name=l129 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 620 360 0 1 {name=l130 sig_type=std_logic lab=XFER}
+C {lab_pin.sym} 620 380 0 1 {name=l131 sig_type=std_logic lab=TAC_RST}
+C {lab_pin.sym} 620 400 0 1 {name=l132 sig_type=std_logic lab=FT_VALID}
+C {lab_pin.sym} 620 420 0 1 {name=l133 sig_type=std_logic lab=PILEUP}
+C {lab_pin.sym} 620 440 0 1 {name=l134 sig_type=std_logic lab=PON}
+C {lab_pin.sym} 620 460 0 1 {name=l135 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 480 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {tac.sym} 1000 0 0 0 {name=xtac}
 C {lab_pin.sym} 880 20 0 0 {name=l53 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 880 40 0 0 {name=l54 sig_type=std_logic lab=TAC_RST}
