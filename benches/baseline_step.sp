@@ -20,16 +20,19 @@ xbias   VB_LPF VB_LPF 0      0      sg13_hv_nmos w=1u l=20u
 * Stimulus
 * ============================================================================
 * A 0.56 V residual step at 5 us, recovery at 160 us, then an event at
-* 300 us whose reset lands 0.5 V below the held baseline before XFER.
+* 300 us. The event edge is the slow end seen in the channel: OUT falls
+* 1.3 V in 50 ns to the SAT threshold and on to near VSS, and HOLD rises
+* 30 ns after SAT. The reset brings OUT back 0.5 V below the held baseline
+* before XFER.
 vout    outsrc 0 pwl(0 2.0  5u 2.0  5.02u 1.44  160u 1.44  160.02u 2.0
-+                    300u 2.0  300.03u 0.5  302u 0.5  302.03u 1.5  320u 1.5)
++                    300u 2.0  300.075u 0.05  302u 0.05  302.6u 1.5  340u 1.5)
 rout    outsrc OUT    1k
-vhold   HOLD   0 pwl(0 0  300.05u 0  300.052u {vdd}  306u {vdd}  306.002u 0)
+vhold   HOLD   0 pwl(0 0  300.08u 0  300.082u {vdd}  306u {vdd}  306.002u 0)
 vxfer   XFER   0 pwl(0 0  304u 0  304.002u {vdd}  305u {vdd}  305.002u 0)
 
 xbl     OUT    SUM    X      HOLD   XFER   DRIFT  VB_LPF VDD 0 baseline
 
-.tran 10n 320u
+.tran 10n 340u
 
 * ============================================================================
 * Figures
@@ -61,6 +64,12 @@ xbl     OUT    SUM    X      HOLD   XFER   DRIFT  VB_LPF VDD 0 baseline
 .meas tran x_open      find v(X)   at=305.5u
 .meas tran out_open    find v(OUT) at=305.5u
 .meas tran xfer_pedestal_mv param='1000*abs(x_open-out_open)'
+
+* kick of X when S_H closes
+.meas tran x_close     find v(X)   at=305.99u
+.meas tran x_close_max max  v(X)   from=306u to=340u
+.meas tran x_close_min min  v(X)   from=306u to=340u
+.meas tran close_kick_mv param='1000*max(x_close_max-x_close, x_close-x_close_min)'
 
 * supply current, quiet
 .meas tran idd_avg     avg i(vdd) from=250u to=299u

@@ -13,24 +13,34 @@ xcwire   X        VSS      cparasitic c=30f                      ; wire estimate
 * ============================================================================
 * Tracking filter
 * ============================================================================
-* The 10 nA tail limits the slew of X to about 10 mV/us. Feedback is taken
-* from FILT ahead of S_H, so FILT keeps following OUT during a hold and
-* meets X again with little charge sharing.
+* The gate of xmr is held one replica V_SG below FILT, so when OUT falls xmr
+* saturates at the 20 nA of one replica unit at any level of FILT. X slews
+* at about 20 mV/us and then settles with a time constant of about 4 us
+* (1/(beta*Vov) with C_LPF). When OUT rises above FILT, OUT becomes the
+* source and the current is not limited.
 
-* tail
-* The OUT edge of an event pulls ftail down through the overlap of xfin1,
-* and xfin2 would refill it from X before S_H opens. The 200 fF on ftail
-* stretches that refill to about 1 us, so the charge comes from FILT.
-xftail   ftail    VB_LPF   VSS      VSS  sg13_hv_nmos w=1u    l=200u  ; 10 nA, 1/10 of the reference
-xctail   ftail    VSS      cap_cmim      w=11.5u l=11.5u                ; 200 fF
+* pseudo-resistor
+xmr      OUT      RG       FILT     FILT sg13_hv_pmos w=0.5u  l=10u   ; one replica unit, 20 nA at the replica's V_SG
 
-* input pair
-xfin1    fmir     OUT      ftail    VSS  sg13_hv_nmos w=2u    l=8u    ; long against DIBL offset
-xfin2    FILT     FILT     ftail    VSS  sg13_hv_nmos w=2u    l=8u    ; matched to xfin1
+* buffer of FILT
+* The balance sink on the diode side draws the same 100 nA as the replica
+* sink on the output side, so both inputs carry equal current and the
+* buffer adds no systematic offset to the replica's V_SG.
+xlstail1 lstail   VB_LPF   VSS      VSS  sg13_hv_nmos w=1u    l=20u   ; 100 nA unit
+xlstail2 lstail   VB_LPF   VSS      VSS  sg13_hv_nmos w=1u    l=20u   ; 100 nA unit
+xlsin1   lsmir    FILT     lstail   VSS  sg13_hv_nmos w=2u    l=4u    ; input pair
+xlsin2   LS       LS       lstail   VSS  sg13_hv_nmos w=2u    l=4u    ; matched to xlsin1
+xlsld1   lsmir    lsmir    VDD      VDD  sg13_hv_pmos w=2u    l=10u   ; 200 nA mirror
+xlsld2   LS       lsmir    VDD      VDD  sg13_hv_pmos w=2u    l=10u   ; matched to xlsld1
+xlsbal   lsmir    VB_LPF   VSS      VSS  sg13_hv_nmos w=1u    l=20u   ; balance sink, 100 nA unit
 
-* mirror load
-xfld1    fmir     fmir     VDD      VDD  sg13_hv_pmos w=4u    l=10u   ; long for gain
-xfld2    FILT     fmir     VDD      VDD  sg13_hv_pmos w=4u    l=10u   ; matched to xfld1
+* replica, five units of xmr at 20 nA each
+xrep1    RG       RG       LS       LS   sg13_hv_pmos w=0.5u  l=10u   ; replica unit
+xrep2    RG       RG       LS       LS   sg13_hv_pmos w=0.5u  l=10u   ; replica unit
+xrep3    RG       RG       LS       LS   sg13_hv_pmos w=0.5u  l=10u   ; replica unit
+xrep4    RG       RG       LS       LS   sg13_hv_pmos w=0.5u  l=10u   ; replica unit
+xrep5    RG       RG       LS       LS   sg13_hv_pmos w=0.5u  l=10u   ; replica unit
+xrsink   RG       VB_LPF   VSS      VSS  sg13_hv_nmos w=1u    l=20u   ; 100 nA unit
 
 * ============================================================================
 * Switches
@@ -84,12 +94,21 @@ xhisink  highflag VB_LPF   VSS      VSS  sg13_hv_nmos w=1u    l=80u   ; 25 nA
 xokn     highok   highflag VSS      VSS  sg13_hv_nmos w=0.35u l=8u    ; crossbar limit
 xokp     highok   highflag VDD      VDD  sg13_hv_pmos w=0.35u l=4u    ; crossbar limit
 
-* DRIFT = NOT((lowok AND highok) OR HOLD)
-xdn1     DRIFT    lowok    dmid     VSS  sg13_hv_nmos w=0.35u l=4u    ; crossbar limit
+* window = NOT((lowok AND highok) OR HOLD)
+xdn1     window   lowok    dmid     VSS  sg13_hv_nmos w=0.35u l=4u    ; crossbar limit
 xdn2     dmid     highok   VSS      VSS  sg13_hv_nmos w=0.35u l=4u    ; crossbar limit
-xdn3     DRIFT    HOLD     VSS      VSS  sg13_hv_nmos w=1u    l=0.45u ; fast clear on HOLD
+xdn3     window   HOLD     VSS      VSS  sg13_hv_nmos w=1u    l=0.45u ; fast clear on HOLD
 xdp1     dtop     lowok    VDD      VDD  sg13_hv_pmos w=0.35u l=4u    ; crossbar limit
 xdp2     dtop     highok   VDD      VDD  sg13_hv_pmos w=0.35u l=4u    ; crossbar limit
-xdp3     DRIFT    HOLD     dtop     VDD  sg13_hv_pmos w=2u    l=0.45u ; logic drive
+xdp3     window   HOLD     dtop     VDD  sg13_hv_pmos w=2u    l=0.45u ; logic drive
+
+* output buffer
+* window follows the slow flags and would reach the control logic as a ramp
+* of some 100 ns. Two inverters square it up, so the Schmitt trigger in the
+* control logic switches on a clean edge.
+xdbn1    windowb  window   VSS      VSS  sg13_hv_nmos w=0.35u l=4u    ; crossbar limit
+xdbp1    windowb  window   VDD      VDD  sg13_hv_pmos w=0.35u l=2u    ; crossbar limit
+xdbn2    DRIFT    windowb  VSS      VSS  sg13_hv_nmos w=1u    l=0.45u ; logic drive
+xdbp2    DRIFT    windowb  VDD      VDD  sg13_hv_pmos w=2u    l=0.4u  ; logic drive
 
 .ends baseline
