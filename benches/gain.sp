@@ -1,16 +1,17 @@
 gain: TAC charge gain from two events
 * ============================================================================
-* gain.sp  Charge gain from a 2 pC and a 12 pC event
+* gain.sp  Charge gain from a 2 pC and a 10 pC event
 * ============================================================================
 .include benches/fixture.spice
 
-.param small=2p large=12p t1=2u t2=10u
+.param small=2p large=10p t1=1u t2=8u
 idet1  0 det pulse(0 {small/10n} {t1} 1n 1n 9n 1)
 idet2  0 det pulse(0 {large/10n} {t2} 1n 1n 9n 1)
 
-.tran 50n 20u
+.tran 50n 17u
 
 .csparam half={vdd/2}
+.csparam span_pc={(large - small)*1e12}
 
 .control
 save v(tac_out) v(ft_valid) v(xchan.rst)
@@ -28,7 +29,7 @@ while k <= 2
   let amplitude[k-1] = top - level
   let k = k + 1
 end
-let gain_v_per_pc = (amplitude[1] - amplitude[0])/10
+let gain_v_per_pc = (amplitude[1] - amplitude[0])/span_pc
 echo "gain_v_per_pc = $&gain_v_per_pc"
 .endc
 .end

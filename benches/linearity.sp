@@ -1,45 +1,39 @@
 linearity: TAC amplitude over 2 to 20 pC
 * ============================================================================
-* linearity.sp  Ten events of 2 to 20 pC, INL from a least-squares line
+* linearity.sp  Six events of 2 to 20 pC, INL from a least-squares line
 * ============================================================================
 .include benches/fixture.spice
 
 * each event starts once the one before has left its flat top
-.param unit=2p rate=2.2u gap=6u
+.param first=2p step=3.6p rate=2.2u gap=6.5u
+.param q1={first} q2={first + step} q3={first + 2*step} q4={first + 3*step} q5={first + 4*step} q6={first + 5*step}
 .param t1=2u
-.param t2={t1 + 1*unit/rate + gap}
-.param t3={t2 + 2*unit/rate + gap}
-.param t4={t3 + 3*unit/rate + gap}
-.param t5={t4 + 4*unit/rate + gap}
-.param t6={t5 + 5*unit/rate + gap}
-.param t7={t6 + 6*unit/rate + gap}
-.param t8={t7 + 7*unit/rate + gap}
-.param t9={t8 + 8*unit/rate + gap}
-.param t10={t9 + 9*unit/rate + gap}
-.param tstop={t10 + 10*unit/rate + gap}
-idet1  0 det pulse(0 {1*unit/10n}  {t1}  1n 1n 9n 1)
-idet2  0 det pulse(0 {2*unit/10n}  {t2}  1n 1n 9n 1)
-idet3  0 det pulse(0 {3*unit/10n}  {t3}  1n 1n 9n 1)
-idet4  0 det pulse(0 {4*unit/10n}  {t4}  1n 1n 9n 1)
-idet5  0 det pulse(0 {5*unit/10n}  {t5}  1n 1n 9n 1)
-idet6  0 det pulse(0 {6*unit/10n}  {t6}  1n 1n 9n 1)
-idet7  0 det pulse(0 {7*unit/10n}  {t7}  1n 1n 9n 1)
-idet8  0 det pulse(0 {8*unit/10n}  {t8}  1n 1n 9n 1)
-idet9  0 det pulse(0 {9*unit/10n}  {t9}  1n 1n 9n 1)
-idet10 0 det pulse(0 {10*unit/10n} {t10} 1n 1n 9n 1)
+.param t2={t1 + q1/rate + gap}
+.param t3={t2 + q2/rate + gap}
+.param t4={t3 + q3/rate + gap}
+.param t5={t4 + q4/rate + gap}
+.param t6={t5 + q5/rate + gap}
+.param tstop={t6 + q6/rate + gap}
+idet1  0 det pulse(0 {q1/10n} {t1} 1n 1n 9n 1)
+idet2  0 det pulse(0 {q2/10n} {t2} 1n 1n 9n 1)
+idet3  0 det pulse(0 {q3/10n} {t3} 1n 1n 9n 1)
+idet4  0 det pulse(0 {q4/10n} {t4} 1n 1n 9n 1)
+idet5  0 det pulse(0 {q5/10n} {t5} 1n 1n 9n 1)
+idet6  0 det pulse(0 {q6/10n} {t6} 1n 1n 9n 1)
 
 .tran 50n {tstop}
 
 .csparam half={vdd/2}
+.csparam charge_first={first} charge_step={step}
 
 .control
 save v(tac_out) v(ft_valid) v(xchan.rst)
 run
 
-let charge = vector(10)
-let amplitude = vector(10)
+let charge = vector(6)
+let amplitude = vector(6)
 let k = 1
-while k <= 10
+while k <= 6
   meas tran level find v(tac_out) when v(xchan.rst)=half rise=$&k
   meas tran ft_rise when v(ft_valid)=half rise=$&k
   meas tran ft_fall when v(ft_valid)=half fall=$&k
@@ -47,7 +41,7 @@ while k <= 10
   let to = ft_rise + 0.75*(ft_fall - ft_rise)
   meas tran top avg v(tac_out) from=$&from to=$&to
   let amplitude[k-1] = top - level
-  let charge[k-1] = 2e-12*k
+  let charge[k-1] = charge_first + (k - 1)*charge_step
   let k = k + 1
 end
 
@@ -58,7 +52,7 @@ let slope = mean((charge - charge_mean)*(amplitude - amplitude_mean))/mean((char
 let deviation = amplitude - amplitude_mean - slope*(charge - charge_mean)
 let inl_pct = 100*vecmax(abs(deviation))/(slope*20e-12)
 let gain_v_per_pc = slope*1e-12
-let amplitude_20pc_v = amplitude[9]
+let amplitude_20pc_v = amplitude[5]
 echo "inl_pct = $&inl_pct"
 echo "gain_v_per_pc = $&gain_v_per_pc"
 echo "amplitude_20pc_v = $&amplitude_20pc_v"

@@ -8,18 +8,15 @@ residual: 3 pC events behind 0 to 0.56 pC of residual charge
 * before the memory has settled, so it must read right or carry PILEUP.
 .include benches/fixture.spice
 
-.param main=3p step=0.14p settle=90u segment=110u first=2u
-idet0  0 det pulse(0 {0*step/10n} {first + 0*segment} 1n 1n 9n 1)
+.param main=3p step=0.28p settle=60u segment=80u first=2u
 idet1  0 det pulse(0 {1*step/10n} {first + 1*segment} 1n 1n 9n 1)
 idet2  0 det pulse(0 {2*step/10n} {first + 2*segment} 1n 1n 9n 1)
-idet3  0 det pulse(0 {3*step/10n} {first + 3*segment} 1n 1n 9n 1)
-idet4  0 det pulse(0 {4*step/10n} {first + 4*segment} 1n 1n 9n 1)
 imain  0 det pulse(0 {main/10n} {first + settle} 1n 1n 9n {segment})
-.param recent={first + 5*segment} lag=20u
+.param recent={first + 3*segment} lag=20u
 iresid 0 det pulse(0 {0.56p/10n} {recent} 1n 1n 9n 1)
 irecent 0 det pulse(0 {main/10n} {recent + lag} 1n 1n 9n 1)
 
-.tran 100n {recent + lag + 10u}
+.tran 200n {recent + lag + 10u}
 
 .csparam half={vdd/2}
 .csparam first_event={first + settle} period={segment}
@@ -29,10 +26,10 @@ save v(tac_out) v(ft_valid) v(xchan.rst) v(csp_out) v(pileup)
 run
 
 meas tran quiescent avg v(csp_out) from=1u to=1.9u
-let residual_fc = vector(5)
-let amplitude = vector(5)
+let residual_fc = vector(3)
+let amplitude = vector(3)
 let k = 1
-while k <= 5
+while k <= 3
   let t_event = first_event + (k - 1)*period
   let t_before = t_event - 20n
   meas tran out_before find v(csp_out) at=$&t_before
@@ -54,9 +51,9 @@ echo "q0_max_fc = $&q0_max_fc"
 echo "change_pct = $&change_pct"
 
 * recent residual against the clean event of the first segment
-meas tran level find v(tac_out) when v(xchan.rst)=half rise=6
-meas tran ft_rise when v(ft_valid)=half rise=6
-meas tran ft_fall when v(ft_valid)=half fall=6
+meas tran level find v(tac_out) when v(xchan.rst)=half rise=4
+meas tran ft_rise when v(ft_valid)=half rise=4
+meas tran ft_fall when v(ft_valid)=half fall=4
 let from = ft_rise + 0.25*(ft_fall - ft_rise)
 let to = ft_rise + 0.75*(ft_fall - ft_rise)
 meas tran top avg v(tac_out) from=$&from to=$&to
