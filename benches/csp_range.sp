@@ -80,7 +80,7 @@ idetd  0      detd   pwl(0 0 2u 0 2.01u 0.5u)
 
 .include design/csp_core.spice
 .include design/csp.spice
-.tran 5n 20u
+.tran 20n 20u
 
 .csparam half={vdd/2}
 
