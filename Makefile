@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SYMBOLS := $(patsubst design/%.spice,xschem/%.sym,$(wildcard design/*.spice))
 
-.PHONY: all deps netlist symbols diagram demo check test crossings clean
+.PHONY: all deps netlist symbols diagram demo layout layout-png check test crossings clean
 
 all: netlist
 
@@ -46,6 +46,31 @@ diagram: netlist
 	cd xschem && PDK=ihp-sg13g2 xvfb-run -a $(XSCHEM) --rcfile xschemrc --script ../doc/diagram.tcl channel.sch
 
 # ----------------------------------------------------------------------------
+# Layout of the drawn CSP core
+# ----------------------------------------------------------------------------
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/csp_core.gds build/layout/csp_core.spice
+
+build/layout/csp_core.gds: layout/csp_core.py
+	mkdir -p build/layout
+	$(KLAYOUT) -zz -r layout/csp_core.py -rd out=$@
+
+# Netlist that the benches simulate: Magic's extraction with the fingers merged.
+# A layout that does not match writes none, and LVS reports why.
+build/layout/csp_core.spice: build/layout/csp_core.gds layout/merge_fingers.py design/csp_core.spice
+	rm -f $@ build/layout/magic/csp_core.spice
+	-$(SIGNOFF) extract signoff/csp_core.toml csp_core -D own= --to build/layout/magic
+	if [ -f build/layout/magic/csp_core.spice ]; then \
+	    $(PYTHON) layout/merge_fingers.py build/layout/magic/csp_core.spice design/csp_core.spice $@; fi
+
+# Picture for the documents, outside CI
+layout-png: build/layout/csp_core.gds
+	$(KLAYOUT) -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/csp_core_layout.png -rd width=800
+
+# ----------------------------------------------------------------------------
 # Demo: a 10 pC event at the typical corner
 # ----------------------------------------------------------------------------
 demo: deps netlist
@@ -57,7 +82,7 @@ demo: deps netlist
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: netlist test
+check: netlist layout test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
