@@ -17,7 +17,7 @@ vref   vref   0      0.7
 vtest  vplus  vref   dc 0 ac 1
 
 * core, sinks off, TAC node held
-xdut   in in vplus out isink_tac rst ib sref scas vdd 0 csp_core
+xdut   in in vplus out isink_tac rst 0 ib sref scas vdd 0 csp_core
 vrst   rst    0      0
 vsum   isink_tac 0   0.6
 cout   out    0      2p

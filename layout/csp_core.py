@@ -233,6 +233,7 @@ channel_b = row(y, "n", "VSS", [
     ("xscgn",  2, 0.45, 1, "SRSTB", "VSS", "SCG"),
     ("xsinvn", 1, 0.45, 1, "RST",  "VSS",  "SRSTB"),
     ("xscb",   1, 6,  1,  "SCAS",  "VSS",  "SCAS"),
+    ("xmbyi",  1, 0.45, 1, "PON",  "VSS",  "PONB"),
 ])
 rail_vss = y - 1.7
 y = channel_top(channel_b) + 2.4
@@ -268,6 +269,8 @@ channel_c = row(y, "p", "VDD", [
     ("xm10",   20,  0.5, 2,  "VCP",  "PCB",  "MIRR"),
     ("xm8",    16,  4,   1,  "MIRR", "VDD",  "PCB"),
     ("xsinvp", 2,   0.4, 1,  "RST",  "VDD",  "SRSTB"),
+    ("xmbyq",  2,   0.4, 1,  "PON",  "VDD",  "PONB"),
+    ("xmbyp",  2,   0.4, 1,  "PONB", "IB",   "PBF"),
 ])
 rail_vdd = y - 1.7
 y = channel_top(channel_c) + 3.5
@@ -357,7 +360,7 @@ assert column <= RISERS, "more risers than reserved columns"
 # Port labels
 # ============================================================================
 for port, channel in (("IN", channel_d), ("VREF_IN", channel_d), ("OUT", channel_a), ("SINK_IN", channel_b),
-                      ("ISINK_TAC", channel_b), ("RST", channel_b), ("SCAS", channel_b), ("IB", resistors),
+                      ("ISINK_TAC", channel_b), ("RST", channel_b), ("PON", channel_b), ("SCAS", channel_b), ("IB", resistors),
                       ("SREF", channels[2])):
     x_label = next(x for x, _, net in channel["stubs"] + channel["down"] if net == port)
     label("Metal3", port, x_label, track_y(channel, port))
