@@ -35,8 +35,9 @@ test or run that covers it. "Open" means the covering run is not built yet.
      - A pseudo-resistor at 20 Mohm carries about 1.3 nA, so X trails a 0.56 V residual by
        0.5 V after 150 us and a 3 pC event reads 15 % high.
      - serious
-     - The baseline filter is a follower amplifier with a 10 nA tail, slewing at about
-       10 mV/us on C_LPF, behind the hold switch S_H.
+     - The baseline filter is a long-channel PMOS in strong inversion whose gate follows
+       the filter node through a replica level shifter, so its V_SG holds over the residual
+       (see R11). It slews at about 18 mV/us and settles with about 4 us.
      - ``baseline_step`` rows ``baseline_settle`` and ``baseline_hold`` at every corner.
    * - R3
      - At 3.0 V, 85 C and C_TAC at -10 %, 20.56 pC drives TAC_OUT to 2.88 V before the
@@ -44,8 +45,9 @@ test or run that covers it. "Open" means the covering run is not built yet.
      - serious
      - The TAC reset leaves C_TAC at an offset, so TAC_OUT starts at VTAC_LOW (about 0.3 V)
        while SUM sits at VREF_TAC.
-     - ``benches/tac_ramp.sp`` on the block; ``linearity`` at every corner. The crossing run
-       (ss, 3.0 V, 85 C, capacitors at bcs) comes with the corner work and is open.
+     - ``tac_range`` rows ``tac_headroom`` and ``tac_sum_return`` (20 pC and a 0.56 pC
+       correction) at every corner, and at the crossing ss, 3.0 V, 85 C with capacitors at
+       bcs in ``make crossings``.
    * - R4
      - Two 20 pC events 1 us apart lift IN to about 5.7 V and 40 pC to about 6 V.
      - serious
@@ -57,15 +59,16 @@ test or run that covers it. "Open" means the covering run is not built yet.
        take the ENC to about 300 e at ss_hot.
      - serious
      - VREF_IN is filtered by a replica-biased PMOS of about 3.5 Gohm and 10 pF; the folding
-       sinks are long with a low W/L; the amplifier bias is low-pass filtered; TEST is held
-       through 50 ohm in the benches.
+       sinks are long with a low W/L (see R10); the amplifier bias is low-pass filtered; TEST
+       is held through 50 ohm in the benches.
      - ``noise`` prints ``enc_e`` and the share of every device group.
    * - R6
      - Two 200 um2 sinks spread the current ratio by 0.53 %, against the 0.5 % gain row.
      - serious
      - Each sink has four units of 5 um by 35 um (700 um2), drawn as separate instances;
        the matched devices stay biased and only the shared cascode gate is switched.
-     - ``gain`` with 30 mismatch samples; ``csp_lost`` row ``sink_turn_on``.
+     - ``gain`` with 30 mismatch samples; ``csp_lost`` row ``sink_turn_on``, measured at the
+       drawn core's SINK_IN port.
    * - R7
      - The feedback resistor's far node follows IN up by 1.2 V before RST and loses about
        40 fC at 10 pC.
