@@ -20,8 +20,8 @@ xmp0   PB    PB    VDD   VDD  sg13_hv_pmos w=8u l=2u    ; PMOS reference
 * ----------------------------------------------------------------------------
 * CSP quiescent level replica and input reference
 * ----------------------------------------------------------------------------
-xmpq   VQ_REP PB   VDD   VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA, as the CSP level shift
-xmq    VQ_REP VQ_REP VR  VSS  sg13_hv_nmos w=1u l=10u   ; replica of the level-shift follower
+xmpq   VQ_REP PB   VDD   VDD  sg13_hv_pmos w=4u l=10u   ; about 1 uA, sized as the CSP level shift's source for match
+xmq    VQ_REP VQ_REP VR  VSS  sg13_hv_nmos w=2u l=20u   ; replica of the level-shift follower, 40 um2
 xmps   VSW_FB PB   VDD   VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA
 xmsr   VSW_FB VSW_FB VR  VSS  sg13_hv_nmos w=1u l=1u    ; switch replica, about 0.15 V overdrive
 xmr1   VR    VR    VSS   VSS  sg13_hv_nmos w=3u l=1u    ; VREF_IN near 0.7 V at 2 uA, unit 1 of 2

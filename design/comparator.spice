@@ -107,14 +107,15 @@ xmt6   TRIP  IB_CMP VDD   VDD  sg13_hv_pmos w=2u l=2u    ; 2 uA load
 * ----------------------------------------------------------------------------
 * Release comparator, NMOS input near 2 V
 * ----------------------------------------------------------------------------
-* The release tap is L08, 8 units (4 %) under the replica. OUT still rises
+* The release tap is L06, 6 units (3 %) under the replica. OUT still rises
 * by about that much after it crosses the tap: about 2 V/us over the 16 ns
 * from the crossing to the sink being off, and over the CSP's own lag of
-* about 20 ns. To retune the landing, move this one tap (10 mV a unit).
+* about 20 ns. The tap also absorbs the offset between the replica and the
+* CSP's level shift. To retune the landing, move this one tap (10 mV a unit).
 xmrt1  RT    NB    VSS    VSS  sg13_hv_nmos w=2u l=2u    ; 6 uA tail in three units, sets the speed
 xmrt2  RT    NB    VSS    VSS  sg13_hv_nmos w=2u l=2u    ; unit
 xmrt3  RT    NB    VSS    VSS  sg13_hv_nmos w=2u l=2u    ; unit
-xmr1   RA    L08   RT     VSS  sg13_hv_nmos w=14u l=1.4u ; release tap, 20 um2 for 3 mV offset
+xmr1   RA    L06   RT     VSS  sg13_hv_nmos w=14u l=1.4u ; release tap, 20 um2 for 3 mV offset
 xmr2   RB    OUT   RT     VSS  sg13_hv_nmos w=14u l=1.4u ; sees the CSP output
 xmr3   RA    RA    VDD    VDD  sg13_hv_pmos w=2u l=2u    ; mirror, small to keep RA fast
 xmr4   RB    RA    VDD    VDD  sg13_hv_pmos w=2u l=2u    ; mirror, RB falls as OUT passes the tap

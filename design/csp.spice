@@ -15,10 +15,10 @@ xcwin  IN    VSS         cparasitic c=60f               ; input wiring outside t
 * ----------------------------------------------------------------------------
 * DC feedback: level shift, PMOS resistor, series switch
 * ----------------------------------------------------------------------------
-xmls   VDD   OUT   LS    VSS  sg13_hv_nmos w=1u l=10u   ; follower, V_Q = VREF_IN + 1.3 V
-xmlsb  LS    NLS   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; 1 uA follower bias
-xmplb  NLS   IB_CSP VDD  VDD  sg13_hv_pmos w=0.8u l=2u  ; 1 uA
-xmnlb  NLS   NLS   VSS   VSS  sg13_hv_nmos w=1u l=4u    ; mirror diode
+xmls   VDD   OUT   LS    VSS  sg13_hv_nmos w=2u l=20u   ; follower, V_Q = VREF_IN + 1.3 V, 40 um2 against the replica
+xmlsb  LS    NLS   VSS   VSS  sg13_hv_nmos w=4u l=16u   ; follower bias, 64 um2
+xmplb  NLS   IB_CSP VDD  VDD  sg13_hv_pmos w=4u l=10u   ; about 1 uA, 40 um2
+xmnlb  NLS   NLS   VSS   VSS  sg13_hv_nmos w=4u l=16u   ; mirror diode
 xmf    LS    VB_FB FB    FB   sg13_hv_pmos w=0.15u l=80u ; about 0.6 Gohm near zero
 xcfg   VB_FB VSS         cap_cmim w=58u l=58u           ; 5 pF, quiet feedback gate
 
