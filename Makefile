@@ -89,7 +89,7 @@ check: netlist layout test
 	done
 
 # Block benches at the crossings of the ranges, outside CI (record in doc/crossings.rst)
-crossings: deps netlist
+crossings: deps netlist layout
 	$(SIGNOFF) run crossings/crossings.toml
 
 clean:

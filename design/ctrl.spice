@@ -225,9 +225,7 @@ xnhold  sat_n   hold_n  hold_i   VDD VSS ctrl_nand2
 xohold1 hold_i  hold_b  VDD VSS ctrl_inv
 xohold2 hold_b  HOLD    VDD VSS ctrl_inv nw=2u pw=4u
 
-* S_T also closes for the TAC reset window, so that the step on SUM when the TAC
-* leaves the rail after an overrange reaches CSP_OUT through C_LPF, not X.
-xoxfer1 xfer_i  recent  xfer_b  VDD VSS ctrl_nor2
+xoxfer1 xfer_i  xfer_b  VDD VSS ctrl_inv
 xoxfer2 xfer_b  XFER    VDD VSS ctrl_inv nw=2u pw=4u
 
 xoft1   ft_i    ft_b    VDD VSS ctrl_inv
