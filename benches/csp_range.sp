@@ -80,6 +80,11 @@ idetd  0      detd   pwl(0 0 2u 0 2.01u 0.5u)
 
 .include design/csp_core.spice
 .include design/csp.spice
+
+* The reset loop through SAT stops Newton iteration from a zero guess, so SAT is
+* held at its idle level for the operating point only, as in the channel benches.
+.ic v(sata)=0 v(satb)=0 v(satc)=0
+
 .tran 20n 20u
 
 .csparam half={vdd/2}
