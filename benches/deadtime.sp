@@ -7,7 +7,7 @@ deadtime: recovery from a 20 pC event on a clean baseline
 .param charge=20p start=2u
 idet   0      det    pulse(0 {charge/10n} {start} 1n 1n 9n 1)
 
-.tran 50n 18u
+.tran 50n 15u
 
 .csparam half={vdd/2}
 
