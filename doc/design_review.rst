@@ -128,3 +128,118 @@ Two further cases were worked through the plan after the first review.
      - The baseline block compares X with CSP_OUT (DRIFT, a 20 mV window), and the control
        logic asserts PILEUP when SAT rises while DRIFT is high.
      - ``residual_recent`` row: the result is within 1 % or flagged.
+
+4. Review of the first cut and of the revised plan
+==================================================
+
+The first transistor cut was read block by block and its sign-off run repeated, and the plan
+as revised was reviewed again by hand calculation. The table gives each finding of those two
+reviews with the fix in the design and the run that covers it. Figures name the bench and
+corner of the run in README section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The release threshold lay 78 mV under the baseline at tt but 203 mV at ss_hot and
+       339 mV at ss_cold, because the NMOS follower that copied VQ_REP onto the ladder had no
+       headroom at 3.0 V and the ladder was three rhigh pieces of unequal length. At
+       ff_cold the reset ended 54 mV high. Dead time read 22 us at three corners.
+     - serious
+     - The replica buffer is an op-amp with an NMOS pair near 2 V and a PMOS common-source
+       output, saturated at 3.0 V and -20 C. Both thresholds are taps of one ladder of 200
+       equal rhigh units. The release comparator turns off the sinks about 16 ns after CSP_OUT
+       crosses its tap. The level-shift follower and its replica were enlarged to 40 um2
+       (their current sources to 40 and 64 um2), which took the landing's spread under
+       mismatch from 11 mV to 5 mV.
+     - ``deadtime`` rows ``dead_time`` and ``reset_landing`` (within 25 mV) at every corner,
+       and ``reset_landing_mismatch`` and ``dead_time_mismatch`` over ten mismatch samples.
+   * - R10
+     - The folding sinks (151 e), the input pair (139 e), the cascodes and load (100 e) and
+       the feedback network (66 e) gave 243 e at tt and 283 e at ss_hot.
+     - serious
+     - Each input device carries 147 uA (1200 um by 0.5 um). The folding sinks run at
+       0.55 V overdrive (gm 0.24 of the input device's) in 16 fingers of 8 um by 10 um, the
+       cascode branches at 20 uA, all from equal units of the two bias diodes. The feedback
+       PMOS is 80 um long with 5 pF on its gate.
+     - ``noise`` at every corner with the share of each group (README section 1.2).
+   * - R11
+     - The first cut's baseline memory was a 10 nA follower amplifier, not the specified
+       pseudo-resistor filter.
+     - serious
+     - A long-channel PMOS in strong inversion between OUT and the filter node, whose gate
+       is held one replica V_SG below that node by an NMOS-input buffer and five copies of
+       the device at 100 nA. The V_SG holds within 7 mV over 1.0 to 2.4 V at each corner.
+       The DRIFT window stays.
+     - ``baseline_step``, ``residual`` and its recent-event case at every corner.
+   * - R12
+     - Every bench reached idle only through initial conditions, and nothing showed that the
+       channel powers up into idle.
+     - serious
+     - The power-on one-shot of R18. The benches keep the initial conditions for their
+       operating point; ``startup`` has none.
+     - ``startup`` rows ``startup_idle`` and ``startup_event`` at every corner.
+   * - R13
+     - IN reaches 3.45 to 3.7 V in range, above a 3.0 V supply, so an input pad diode to
+       VDD would conduct.
+     - minor
+     - README section 3 states that IN needs a pad with no diode to VDD, or one to a higher
+       rail. The datasheet takes the statement over.
+     - none
+   * - R14
+     - The first cut's run was measured at 163 core-minutes on a loaded machine and 68 on an
+       idle one.
+     - minor
+     - Budget of 60 core-minutes, measured as the sum of the runs' times.
+     - The measured sum in README section 1.4.
+   * - R15
+     - A release delta of 20 mV is smaller than the 44 to 51 mV that OUT rises after the
+       crossing, so the reset would land 24 to 31 mV high.
+     - serious
+     - The release tap is 6 units (3 %) under the replica, the rise that remains after the
+       crossing (the CSP's own lag proved about 20 ns, not 7 ns) plus the systematic offset
+       between the replica and the level shift. Comparator input devices are 10 um2 (trip)
+       and 20 um2 (release).
+     - ``reset_landing`` at every corner and under ten mismatch samples.
+   * - R16
+     - Switching the gate of a 700 um2 sink device would release about 0.6 pC of channel
+       charge, some of it through IN, and land OUT about 200 mV high.
+     - serious
+     - The matched devices stay biased at every moment. Only the shared gate of the small
+       cascodes is switched, between VSS and a 0.6 pF reservoir at VCAS.
+     - ``reset_landing``; ``csp_lost`` row ``sink_turn_on``.
+   * - R17
+     - A folding-sink overdrive of 0.8 to 1 V lifts the output floor to 0.85 to 1.15 V, so
+       events between the floor and the trip are compressed and not reset.
+     - serious
+     - Overdrive 0.55 V. The output floor is 0.36 to 0.48 V over the corners, below the
+       trip at V_Q - 1.3 V.
+     - ``csp_range`` rows ``csp_trip`` (1.2 to 1.6 pC) and ``csp_linearity`` (1.2 pC against
+       four 0.3 pC steps, within 1 %) at every corner. Both are missed at ff_cold, where the
+       trip falls to 1.09 pC with C_F 10 % low, and stand in the pending list.
+   * - R18
+     - From 0 V only the feedback resistor can bring IN its 1.6 pC of idle charge, which
+       takes milliseconds, and the VREF_IN filter needs about 5 ms.
+     - serious
+     - A power-on one-shot in ``ctrl`` (25 to 32 us over the corners) closes the DC loop
+       around the level shift with an NMOS switch from IN to the level-shift output,
+       bypasses the VREF_IN filter and the amplifier's bias filter, holds RST low, sets the
+       TAC reset latch and clears PILEUP. The plan's switch from IN to a V_IN replica
+       saturated the amplifier and was replaced (design-failure note "Power-on with IN held
+       on a bias replica").
+     - ``startup`` at every corner: the one-shot length, idle reached with CSP_OUT settled,
+       and a 10 pC event at 100 us.
+   * - R19
+     - The recent-event case, ten mismatch samples of ``deadtime`` and a millisecond
+       start-up would grow the run from 68 to about 98 core-minutes.
+     - moderate
+     - The one-shot shortens ``startup`` to 114 us, the recent-event case is folded into
+       ``residual``, and the long benches are shorter (six linearity events, three residual
+       charges).
+     - The measured sum in README section 1.4.
