@@ -90,7 +90,7 @@ idetd  0      detd   pwl(0 0 2u 0 2.01u 0.5u)
 .csparam half={vdd/2}
 
 .control
-save v(outa) v(sata) v(outb) v(outc) v(outd) v(ind)
+save v(outa) v(sata) v(outb) v(satb) v(outc) v(satc) v(outd) v(ind)
 run
 
 * trip charge: 0.1 uA from 2 us, charge integrated up to SAT rising
@@ -107,7 +107,17 @@ meas tran c4 find v(outc) at=16u
 meas tran cb find v(outc) at=4u
 let step_first = c0 - cb
 let step_four = c0 - c4
-let linearity_error_pct = 100*abs(step_one - step_four)/step_four
+let linearity_error_pct = 100*abs(step_one - step_four)/abs(step_four)
+
+* A step that reaches the trip before it is read is reset, and its case says
+* nothing of the linearity below the trip, so it is printed as a 100 % error.
+meas tran sat_b_high max v(satb) from=1u to=4u
+meas tran sat_c_high max v(satc) from=1u to=16u
+let linearity_tripped = (sat_b_high gt half) + (sat_c_high gt half) gt 0
+if linearity_tripped
+  let linearity_error_pct = 100
+end
+echo "linearity_tripped = $&linearity_tripped"
 let gain_error_pct = 100*abs(step_one - 4*step_first)/(4*step_first)
 echo "step_one_v = $&step_one"
 echo "step_four_v = $&step_four"

@@ -1,0 +1,193 @@
+.. ============================================================================
+.. crossings.rst  Block benches at the crossings of the ranges
+.. ============================================================================
+
+=====================================
+heiboost channel: crossing run record
+=====================================
+
+1. Corners
+==========
+
+The locked corners pair slow devices with a low supply and worst-case passives, and fast
+devices with a high supply and best-case passives. The crossings below pair them the other
+way, as the specification's ranges allow. They are the corners of ``crossings/crossings.toml``,
+run by ``make crossings`` outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_bcs
+     - ss
+     - 3.0 V
+     - -20 C
+     - bcs
+   * - ff_hot_low
+     - ff
+     - 3.0 V
+     - 85 C
+     - bcs
+   * - ss_bcs
+     - ss
+     - 3.3 V
+     - 27 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 3.3 V
+     - 27 C
+     - wcs
+   * - ss_hot_bcs
+     - ss
+     - 3.0 V
+     - 85 C
+     - bcs
+
+2. Results
+==========
+
+The figures come from one ``make crossings`` run of this revision, with every block simulated
+from its schematic and the CSP core from its extracted layout. Each block's shortest bench
+was run: ``channel`` (ctrl and the whole channel), ``deadtime`` and ``csp_range`` (comparator
+and CSP), ``csp_loop``, ``tac_loop`` and ``tac_range`` (TAC), ``baseline_step`` and
+``startup`` (ctrl's power-on and the bias block). The table gives each row at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_bcs
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - ss_hot_bcs
+   * - TAC flat top at 10 pC
+     - 0.85 to 1.15 V
+     - 1.086
+     - 1.083
+     - 1.080
+     - 0.936
+     - 1.076
+   * - TAC_RST edges
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - Transfer, us
+     - 0.5 to 2
+     - 0.60
+     - 0.71
+     - 0.72
+     - 0.86
+     - 0.72
+   * - Flat top, us
+     - 2 or more
+     - 2.30
+     - 2.72
+     - 2.75
+     - 3.31
+     - 2.76
+   * - Dead time after 20 pC, us
+     - 15
+     - 8.98
+     - 8.97
+     - 8.98
+     - 8.80
+     - 9.13
+   * - Reset landing, mV
+     - 25
+     - -2.5
+     - +7.8
+     - +1.3
+     - -3.6
+     - +5.1
+   * - CSP trip, pC
+     - 1.2 to 1.6
+     - 1.23
+     - **1.02**
+     - 1.20
+     - 1.29
+     - **1.17**
+   * - CSP step of 1.2 pC against 4 x 0.3 pC
+     - 1 %
+     - 0.10 %
+     - **tripped**
+     - **tripped**
+     - 0.07 %
+     - **tripped**
+   * - CSP loop phase margin, deg
+     - 45
+     - 68.7
+     - 70.0
+     - 69.0
+     - 67.4
+     - 69.4
+   * - TAC loop phase margin, deg
+     - 45
+     - 65.7
+     - 64.3
+     - 65.1
+     - 69.0
+     - 64.8
+   * - TAC headroom at 20 pC, V
+     - 0.3
+     - 0.49
+     - 0.47
+     - 0.79
+     - 1.18
+     - 0.48
+   * - Summing node on the 20.56 pC flat top, mV
+     - 5
+     - 1.5
+     - 2.2
+     - 1.7
+     - 1.8
+     - 2.0
+   * - Baseline X 150 us after a 0.56 V fall, mV
+     - 5
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - < 0.001
+   * - Baseline hold error, mV
+     - 5
+     - 2.3
+     - 2.2
+     - 2.3
+     - 1.8
+     - 2.4
+   * - Power-on one-shot, us
+     - 20 to 50
+     - 23.0
+     - 25.8
+     - 26.3
+     - 30.7
+     - 26.4
+   * - Idle from 0 V, then 10 pC at 100 us
+     - idle, 0.85 to 1.15 V
+     - 1.086
+     - 1.083
+     - 1.080
+     - 0.936
+     - 1.076
+
+3. Cases missed
+===============
+
+The CSP trip falls under 1.2 pC wherever C_F is at bcs and V_Q is low: 1.02 pC at ff_hot_low
+and 1.17 pC at ss_hot_bcs, and the 1.2 pC linearity step trips there and at ss_bcs. It is the
+case that also misses at the locked corner ff_cold, it has its attempt record, and it stands
+in the pending list. The TAC output keeps 0.47 V or more below VDD at the crossing that
+finding R3 names (ss, 3.0 V, 85 C, capacitors at bcs), and every other row holds at every
+crossing. The linearity row was read again with ``csp_range`` alone at each crossing after
+the bench learned to report a step that trips as a 100 % error; the other rows are from the
+whole run.
