@@ -8,7 +8,7 @@ gain: TAC charge gain from two events
 idet1  0 det pulse(0 {small/10n} {t1} 1n 1n 9n 1)
 idet2  0 det pulse(0 {large/10n} {t2} 1n 1n 9n 1)
 
-.tran 50n 16u
+.tran 50n 15.2u
 
 .csparam half={vdd/2}
 .csparam span_pc={(large - small)*1e12}

@@ -102,11 +102,11 @@ xmpo3   pstack2 IB_CTL pstack3 VDD sg13_hv_pmos w=2u l=4u  ; unit
 xmpo4   pstack3 IB_CTL pstack4 VDD sg13_hv_pmos w=2u l=4u  ; unit
 xmpo5   pstack4 IB_CTL VDD     VDD sg13_hv_pmos w=2u l=4u  ; unit
 xcpo    pramp   VSS    cap_cmim w=52u l=52u                ; 4 pF, about 30 us to mid-supply
-xipo0   pramp   pon_a   VDD VSS ctrl_inv nw=0.5u nl=2u pw=1.5u pl=2u
-xipo1   pon_a   pon_b   VDD VSS ctrl_inv
-xipo4   pon_b   pon_i   VDD VSS ctrl_inv
-xipo2   pon_i   pon_n   VDD VSS ctrl_inv nw=1u pw=2u
-xipo3   pon_n   PON     VDD VSS ctrl_inv nw=2u pw=4u
+xipo1   pramp   pon_a   VDD VSS ctrl_inv nw=0.5u nl=2u pw=1.5u pl=2u
+xipo2   pon_a   pon_b   VDD VSS ctrl_inv
+xipo3   pon_b   pon_i   VDD VSS ctrl_inv
+xipo4   pon_i   pon_n   VDD VSS ctrl_inv nw=1u pw=2u
+xipo5   pon_n   PON     VDD VSS ctrl_inv nw=2u pw=4u
 
 * input conditioning
 xisat1  SAT     sat_n   VDD VSS ctrl_inv nw=1u pw=2u
@@ -180,8 +180,7 @@ xnrec   rrun_n rdone   recent VDD VSS ctrl_nor2
 * phase decode
 xixfer  xrun_n xfer_i  VDD VSS ctrl_inv
 xift    frun_n ft_i    VDD VSS ctrl_inv
-* PON counts as busy, so the first flat top after power-on, which carries the
-* start-up charge and not an event, is flagged by PILEUP.
+* PON counts as busy, so an event that arrives during power-on is flagged.
 xnwin   recent  pon_i   window_n VDD VSS ctrl_nor2
 xiwin   window_n window VDD VSS ctrl_inv
 xnbusy  xfer_i ft_i    window busy_n VDD VSS ctrl_nor3

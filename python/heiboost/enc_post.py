@@ -27,7 +27,7 @@ GROUPS = [
     ("cascodes_load",    r"xcsp\.xcore\.xm([5-9]|10)\."),
     ("reset_sinks",      r"xcsp\.(xcore\.xs|xms[rc]\.)"),
     ("amplifier_bias",   r"xcsp\.xcore\."),
-    ("feedback",         r"xcsp\.xm(f|s|ls|lsb|plb|nlb|sgp|sgn|inv|ipv)\."),
+    ("feedback",         r"xcsp\.xm(f|s|ls|lsb|plb|nlb|sgp|sgn|inv|ipv|por)\."),
     ("reference_filter", r"xbias\.(xmfl|xmr\d?|xcref)\."),
     ("input_clamp",      r"xcsp\."),
     ("bias",             r"xbias\."),

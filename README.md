@@ -35,18 +35,18 @@ The table gives each row with its limit, its figure at each corner and its state
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
 | TAC flat top at 10 pC (`channel`) | 0.95 to 1.05 V at tt, 0.85 to 1.15 V | 0.999 V | 0.920 V | 0.934 V | 1.089 V | met |
-| TAC INL, 2 to 20 pC (`linearity`) | 1 % FS | 0.022 % | 0.011 % | 0.014 % | 0.018 % | met |
+| TAC INL, 2 to 20 pC (`linearity`) | 1 % FS | 0.020 % | 0.034 % | 0.025 % | 0.031 % | met |
 | Residual 0 to 0.56 pC, 3 pC event (`residual`) | 1 % | 0.023 % | 0.043 % | 0.011 % | 0.121 % | met |
-| Dead time after 20 pC (`deadtime`) | 15 us (stretch 8 us) | 8.9 us | 9.1 us | 9.0 us | 8.6 us | met, stretch missed |
+| Dead time after 20 pC (`deadtime`) | 15 us (stretch 8 us) | 8.89 us | 9.13 us | 8.97 us | 8.62 us | met, stretch missed |
 | Reset landing, 1 us after the reset | 25 mV | -1.9 mV | -5.1 mV | -11.2 mV | +2.0 mV | met |
-| Landing and dead time, 10 mismatch samples at tt | 25 mV, 15 us | -11.4 to +3.1 mV, 8.7 to 9.4 us | | | | met |
-| Gain spread, 30 mismatch samples (`gain`) | sigma/mean 0.5 % | 0.19 % | | | | met |
+| Landing and dead time, 10 mismatch samples at tt | 25 mV, 15 us | -11.3 to +3.1 mV, 8.66 to 9.42 us | | | | met |
+| Gain spread, 30 mismatch samples (`gain`) | sigma/mean 0.5 % | 0.196 % | | | | met |
 | ENC, 4 pF, CR-(RC)^4, 1 us (`noise`) | 250 e (stretch 150 e) | 122 e | 138 e | 119 e | 114 e | met, stretch met |
 | Static power (`power`) | 2.0 mW at tt | 1.53 mW | | | | met |
 | CSP loop phase margin (`csp_loop`) | 45 deg | 68.1 | 67.5 | 66.8 | 68.8 | met |
 | TAC loop phase margin, worst mode (`tac_loop`) | 45 deg | 67.1 | 68.5 | 70.4 | 65.1 | met |
 | CSP trip (`csp_range`) | 1.2 to 1.6 pC | 1.26 pC | 1.42 pC | 1.50 pC | 1.09 pC | open at ff_cold |
-| CSP step of 1.2 pC against 4 x 0.3 pC | 1 % | 0.07 % | 0.02 % | 0.08 % | tripped | open at ff_cold |
+| CSP step of 1.2 pC against 4 x 0.3 pC | 1 % | 0.07 % | 0.02 % | 0.08 % | tripped (100 %) | open at ff_cold |
 | Power-on one-shot (`startup`) | 20 to 50 us | 28.5 us | 31.5 us | 27.2 us | 25.0 us | met |
 | Idle from 0 V, then 10 pC at 100 us | idle, 0.85 to 1.15 V | 0.999 V | 0.920 V | 0.934 V | 1.089 V | met |
 | Transfer, flat top and TAC reset window | 0.5 to 2 us, 2 us, 0.5 us | 0.79, 3.03, 0.72 us | 0.87, 3.36, 0.79 us | 0.73, 2.80, 0.66 us | 0.69, 2.64, 0.63 us | met |
@@ -58,7 +58,7 @@ The table gives each row with its limit, its figure at each corner and its state
 | Charge lost from IN at 2 / 10 / 20 pC (`csp_lost`) | 10 fC | 0.8 / 2.1 / 2.3 | 0.6 / 1.0 / 3.1 | 0.5 / 1.3 / 1.7 | 0.1 / 2.2 / 1.6 | met |
 | IN at 40 pC (`overrange`) | 4 V | 5.17 V | 5.21 V | 5.26 V | 5.10 V | open |
 | PILEUP through the 40 pC and pile-up flat tops | high | yes | yes | yes | yes | met |
-| PILEUP low for the clean event 5 us after a pile-up | low | yes | no | no | yes | open at ss |
+| PILEUP low for the clean event 5 us after a pile-up | low | yes | yes | yes | yes | met |
 | Channel back in idle after overrange | idle | yes | yes | yes | yes | met |
 | 3 pC event 20 us after 0.56 pC: within 1 % or flagged | flagged or 1 % | flagged (2.8 % off) | flagged | flagged | flagged | met |
 | Model agreement, sequencer bench, reset test and flow | | | | | | not built |
@@ -109,14 +109,15 @@ independent units.
 
 ### 1.4 Run time
 
-The whole run, faults included, took 99 core-minutes, measured as the CPU time of the
-`signoff run` process and its children on an idle 8-core machine (13 minutes of wall time).
-The budget is 60 core-minutes, so this is an open item. The gain bench's 30 samples took 38
-of them, linearity 15, residual 12, deadtime with its 10 samples 11 and overrange 9. The
-benches were shortened after that run (the gain read early in each flat top, the dead-time
-window ended at 15 us). Faster simulator settings (reltol 1e-3, or the default trtol) stop
-with "timestep too small" in some runs, so the runs keep gear integration, reltol 1e-4 and
-trtol 1.
+The whole CI run, `.ci/run` on a clean clone with both configurations and the planted faults,
+took 91 core-minutes, measured as the CPU time of the process and its children on an idle
+8-core machine (13 minutes of wall time). The budget is 60 core-minutes, so this is an open
+item in `signoff/pending`. Of the simulations, the gain bench's 30 samples took 31 minutes,
+linearity 13, residual 11, deadtime with its 10 samples 10, overrange 9 and startup 6. The
+gain run was cut to end before its second TAC reset after that run. Faster simulator settings
+(reltol 1e-3, the default trtol, trapezoidal integration) stopped with "timestep too small"
+in some of the channel, deadtime and startup runs at some corner, so the runs keep gear
+integration, reltol 1e-4 and trtol 1.
 
 The crossing runs (`make crossings`, outside CI) are recorded in `doc/crossings.rst`.
 
