@@ -110,14 +110,15 @@ independent units.
 ### 1.4 Run time
 
 The whole CI run, `.ci/run` on a clean clone with both configurations and the planted faults,
-took 91 core-minutes, measured as the CPU time of the process and its children on an idle
-8-core machine (13 minutes of wall time). The budget is 60 core-minutes, so this is an open
-item in `signoff/pending`. Of the simulations, the gain bench's 30 samples took 31 minutes,
-linearity 13, residual 11, deadtime with its 10 samples 10, overrange 9 and startup 6. The
-gain run was cut to end before its second TAC reset after that run. Faster simulator settings
-(reltol 1e-3, the default trtol, trapezoidal integration) stopped with "timestep too small"
-in some of the channel, deadtime and startup runs at some corner, so the runs keep gear
-integration, reltol 1e-4 and trtol 1.
+took 91 core-minutes in one run and 112 in a second run of nearly the same revision, measured
+as the CPU time of the process and its children on an otherwise idle 8-core machine (13 and
+16 minutes of wall time). Every run was slower by about the same share in the second, so
+the machine's speed varies by that much. The budget is 60 core-minutes, so this is an open
+item in `signoff/pending`. Of the simulations, the gain bench's 30 samples took 31 to 38
+minutes, linearity 13 to 18, residual 11 to 14, deadtime with its 10 samples about 10,
+overrange 9 to 11 and startup 6. Faster simulator settings (reltol 1e-3, the default trtol,
+trapezoidal integration) stopped with "timestep too small" in some of the channel, deadtime
+and startup runs at some corner, so the runs keep gear integration, reltol 1e-4 and trtol 1.
 
 The crossing runs (`make crossings`, outside CI) are recorded in `doc/crossings.rst`.
 
