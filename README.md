@@ -110,10 +110,10 @@ independent units.
 ### 1.4 Run time
 
 The whole CI run, `.ci/run` on a clean clone with both configurations and the planted faults,
-took 91 core-minutes in one run and 112 in a second run of nearly the same revision, measured
-as the CPU time of the process and its children on an otherwise idle 8-core machine (13 and
-16 minutes of wall time). Every run was slower by about the same share in the second, so
-the machine's speed varies by that much. The budget is 60 core-minutes, so this is an open
+took 91, 112 and 109 core-minutes in three runs of nearly the same revision, measured as the
+CPU time of the process and its children on an otherwise idle 8-core machine (13 to 16
+minutes of wall time). Every run was slower by about the same share in the later two, so the
+machine's speed varies by that much. The budget is 60 core-minutes, so this is an open
 item in `signoff/pending`. Of the simulations, the gain bench's 30 samples took 31 to 38
 minutes, linearity 13 to 18, residual 11 to 14, deadtime with its 10 samples about 10,
 overrange 9 to 11 and startup 6. Faster simulator settings (reltol 1e-3, the default trtol,

@@ -13,9 +13,9 @@ trtol 2, trapezoidal integration): every faster setting stopped some run with "t
 small", so gear, reltol 1e-4 and trtol 1 stay.
 
 Result: 91 core-minutes for the whole CI run (CPU time of .ci/run on a clean clone; the gain
-samples 31, linearity 13, residual 11, deadtime 10, overrange 9), and 112 in a second run of
-nearly the same revision, in which every run was about a fifth slower on the same idle
-machine. It falls short because a
+samples 31, linearity 13, residual 11, deadtime 10, overrange 9), and 112 and 109 in two later
+runs of nearly the same revision, in which every run was about a fifth slower on the same
+idle machine. It falls short because a
 channel event costs 30 to 40 s of CPU whatever its length: about 4,000 time points per
 sequence, most of them at the logic edges of the trip, the release, the start of the flat top
 and the TAC reset, at about 6 ms a point for some 450 devices. The gain row alone needs 30
