@@ -3,25 +3,6 @@
 * ============================================================================
 
 * ============================================================================
-* Ladder string, ten units
-* ============================================================================
-
-* Every resistor of the comparator is this one rhigh unit, so the head
-* resistance divides out of each ratio.
-.subckt comparator_string A B VSS
-xr1    A     N1    VSS    rhigh w=1u l=5u
-xr2    N1    N2    VSS    rhigh w=1u l=5u
-xr3    N2    N3    VSS    rhigh w=1u l=5u
-xr4    N3    N4    VSS    rhigh w=1u l=5u
-xr5    N4    N5    VSS    rhigh w=1u l=5u
-xr6    N5    N6    VSS    rhigh w=1u l=5u
-xr7    N6    N7    VSS    rhigh w=1u l=5u
-xr8    N7    N8    VSS    rhigh w=1u l=5u
-xr9    N8    N9    VSS    rhigh w=1u l=5u
-xr10   N9    B     VSS    rhigh w=1u l=5u
-.ends comparator_string
-
-* ============================================================================
 * Comparator
 * ============================================================================
 
@@ -45,57 +26,77 @@ xmb2   BG    VQ_REP BT    VSS  sg13_hv_nmos w=8u l=8u    ; replica input
 xmb3   BA    BA    VDD    VDD  sg13_hv_pmos w=4u l=8u    ; mirror, long for match
 xmb4   BG    BA    VDD    VDD  sg13_hv_pmos w=4u l=8u    ; mirror
 xmbo   VQB   BG    VDD    VDD  sg13_hv_pmos w=8u l=1u    ; drives the ladder, wide for gm at 1 uA
-xsz    BG    BZ    VSS    comparator_string              ; 71 kohm nulling resistor, above 1/gm of xmbo
+xrz    BG    BZ    VSS    rhigh w=1u l=50u               ; 71 kohm nulling resistor, above 1/gm of xmbo
 xcbc   BZ    VQB          cap_cmim w=26u l=26u           ; 1 pF Miller capacitor, 85 deg margin or more
 
 * ----------------------------------------------------------------------------
-* Ladder, 200 units
+* Release ladder, 33 units
 * ----------------------------------------------------------------------------
-* About 1.4 Mohm and 1.3 uA at tt. A unit is 0.5 % of the replica (10 mV).
-xr01   VQB   L01   VSS    rhigh w=1u l=5u
-xr02   L01   L02   VSS    rhigh w=1u l=5u
-xr03   L02   L03   VSS    rhigh w=1u l=5u
-xr04   L03   L04   VSS    rhigh w=1u l=5u
-xr05   L04   L05   VSS    rhigh w=1u l=5u
-xr06   L05   L06   VSS    rhigh w=1u l=5u
-xr07   L06   L07   VSS    rhigh w=1u l=5u
-xr08   L07   L08   VSS    rhigh w=1u l=5u
-xr09   L08   L09   VSS    rhigh w=1u l=5u
-xr10   L09   L10   VSS    rhigh w=1u l=5u
-xr11   L10   L11   VSS    rhigh w=1u l=5u
-xr12   L11   L12   VSS    rhigh w=1u l=5u
-xr13   L12   L13   VSS    rhigh w=1u l=5u
-xr14   L13   L14   VSS    rhigh w=1u l=5u
-xr15   L14   L15   VSS    rhigh w=1u l=5u
-xr16   L15   L16   VSS    rhigh w=1u l=5u
-xr17   L16   L17   VSS    rhigh w=1u l=5u
-xr18   L17   L18   VSS    rhigh w=1u l=5u
-xr19   L18   L19   VSS    rhigh w=1u l=5u
-xr20   L19   L20   VSS    rhigh w=1u l=5u
-xs01   L20   M1    VSS    comparator_string
-xs02   M1    M2    VSS    comparator_string
-xs03   M2    M3    VSS    comparator_string
-xs04   M3    M4    VSS    comparator_string
-xs05   M4    M5    VSS    comparator_string
-xs06   M5    M6    VSS    comparator_string
-xs07   M6    M7    VSS    comparator_string
-xs08   M7    M8    VSS    comparator_string
-xs09   M8    M9    VSS    comparator_string
-xs10   M9    M10   VSS    comparator_string
-xs11   M10   VTRIP VSS    comparator_string
-xs12   VTRIP B1    VSS    comparator_string
-xs13   B1    B2    VSS    comparator_string
-xs14   B2    B3    VSS    comparator_string
-xs15   B3    B4    VSS    comparator_string
-xs16   B4    B5    VSS    comparator_string
-xs17   B5    B6    VSS    comparator_string
-xs18   B6    VSS   VSS    comparator_string
-xctrip VTRIP VSS          cap_cmim w=18u l=18u           ; 0.5 pF holds the trip tap against the pair's kick
+* About 1.4 Mohm and 1.3 uA at tt, 33 equal rhigh units (w=1u l=30u). The
+* release tap L01 is one unit, 3.0 % of the replica, under VQB.
+xr01   VQB   L01   VSS    rhigh w=1u l=30u
+xr02   L01   L02   VSS    rhigh w=1u l=30u
+xr03   L02   L03   VSS    rhigh w=1u l=30u
+xr04   L03   L04   VSS    rhigh w=1u l=30u
+xr05   L04   L05   VSS    rhigh w=1u l=30u
+xr06   L05   L06   VSS    rhigh w=1u l=30u
+xr07   L06   L07   VSS    rhigh w=1u l=30u
+xr08   L07   L08   VSS    rhigh w=1u l=30u
+xr09   L08   L09   VSS    rhigh w=1u l=30u
+xr10   L09   L10   VSS    rhigh w=1u l=30u
+xr11   L10   L11   VSS    rhigh w=1u l=30u
+xr12   L11   L12   VSS    rhigh w=1u l=30u
+xr13   L12   L13   VSS    rhigh w=1u l=30u
+xr14   L13   L14   VSS    rhigh w=1u l=30u
+xr15   L14   L15   VSS    rhigh w=1u l=30u
+xr16   L15   L16   VSS    rhigh w=1u l=30u
+xr17   L16   L17   VSS    rhigh w=1u l=30u
+xr18   L17   L18   VSS    rhigh w=1u l=30u
+xr19   L18   L19   VSS    rhigh w=1u l=30u
+xr20   L19   L20   VSS    rhigh w=1u l=30u
+xr21   L20   L21   VSS    rhigh w=1u l=30u
+xr22   L21   L22   VSS    rhigh w=1u l=30u
+xr23   L22   L23   VSS    rhigh w=1u l=30u
+xr24   L23   L24   VSS    rhigh w=1u l=30u
+xr25   L24   L25   VSS    rhigh w=1u l=30u
+xr26   L25   L26   VSS    rhigh w=1u l=30u
+xr27   L26   L27   VSS    rhigh w=1u l=30u
+xr28   L27   L28   VSS    rhigh w=1u l=30u
+xr29   L28   L29   VSS    rhigh w=1u l=30u
+xr30   L29   L30   VSS    rhigh w=1u l=30u
+xr31   L30   L31   VSS    rhigh w=1u l=30u
+xr32   L31   L32   VSS    rhigh w=1u l=30u
+xr33   L32   VSS   VSS    rhigh w=1u l=30u
 
+* ----------------------------------------------------------------------------
+* Trip threshold
+* ----------------------------------------------------------------------------
+* The trip charge is C_F (V_Q - VTRIP). C_F moves by +-10 % and V_Q by +-6 %,
+* together, so a tap of V_Q alone spans a ratio of 1.38 against the 1.33 of
+* the 1.2 to 1.6 pC window. VTRIP is therefore a tap of V_Q pulled down by a
+* current that grows with VDD (3.6 V where C_F is low, 3.0 V where it is
+* high):
+*   V_Q - VTRIP = (2/5) V_Q + (2*3/5)/5 (VDD - V_GS(xmtd))
+*               = 0.40 V_Q + 0.24 (VDD - V_GS)
+* Every resistor here is one 544 kohm rhigh unit (w=1u l=400u), so both
+* coefficients are ratios of unit counts. At ff_cold VTRIP sits about 0.45 V
+* above VSS, about 0.1 V above the output floor.
+xtu1   VQB   TU1   VSS    rhigh w=1u l=400u              ; upper arm, 2 units
+xtu2   TU1   VTRIP VSS    rhigh w=1u l=400u
+xtd1   VTRIP TD1   VSS    rhigh w=1u l=400u              ; lower arm, 3 units
+xtd2   TD1   TD2   VSS    rhigh w=1u l=400u
+xtd3   TD2   VSS   VSS    rhigh w=1u l=400u
+xtx1   VDD   TX1   VSS    rhigh w=1u l=400u              ; supply arm, 5 units, about 0.9 uA
+xtx2   TX1   TX2   VSS    rhigh w=1u l=400u
+xtx3   TX2   TX3   VSS    rhigh w=1u l=400u
+xtx4   TX3   TX4   VSS    rhigh w=1u l=400u
+xtx5   TX4   TD    VSS    rhigh w=1u l=400u
+xmtd   TD    TD    VSS    VSS  sg13_hv_nmos w=4u l=4u    ; diode of the supply arm, 16 um2
+xmts   VTRIP TD    VSS    VSS  sg13_hv_nmos w=4u l=4u    ; equal unit, sinks the same current from VTRIP
+xctrip VTRIP VSS          cap_cmim w=18u l=18u           ; 0.5 pF holds the trip tap against the pair's kick
 * ----------------------------------------------------------------------------
 * Trip comparator, PMOS input near 0.7 V
 * ----------------------------------------------------------------------------
-* VTRIP is 70 units above VSS, 35 % of the replica (V_Q - 1.28 V at tt).
 xmtt   TT    IB_CMP VDD   VDD  sg13_hv_pmos w=2u l=2u    ; 2 uA tail
 xmt1   TA    OUT   TT     TT   sg13_hv_pmos w=5u l=2u    ; sees the CSP output, 10 um2 for offset
 xmt2   TB    VTRIP TT     TT   sg13_hv_pmos w=5u l=2u    ; threshold side
@@ -107,15 +108,15 @@ xmt6   TRIP  IB_CMP VDD   VDD  sg13_hv_pmos w=2u l=2u    ; 2 uA load
 * ----------------------------------------------------------------------------
 * Release comparator, NMOS input near 2 V
 * ----------------------------------------------------------------------------
-* The release tap is L06, 6 units (3 %) under the replica. OUT still rises
+* The release tap is L01, one unit (3.0 %) under the replica. OUT still rises
 * by about that much after it crosses the tap: about 2 V/us over the 16 ns
 * from the crossing to the sink being off, and over the CSP's own lag of
 * about 20 ns. The tap also absorbs the offset between the replica and the
-* CSP's level shift. To retune the landing, move this one tap (10 mV a unit).
+* CSP's level shift. To retune the landing, move this one tap (about 58 mV a unit).
 xmrt1  RT    NB    VSS    VSS  sg13_hv_nmos w=2u l=2u    ; 6 uA tail in three units, sets the speed
 xmrt2  RT    NB    VSS    VSS  sg13_hv_nmos w=2u l=2u    ; unit
 xmrt3  RT    NB    VSS    VSS  sg13_hv_nmos w=2u l=2u    ; unit
-xmr1   RA    L06   RT     VSS  sg13_hv_nmos w=14u l=1.4u ; release tap, 20 um2 for 3 mV offset
+xmr1   RA    L01   RT     VSS  sg13_hv_nmos w=14u l=1.4u ; release tap, 20 um2 for 3 mV offset
 xmr2   RB    OUT   RT     VSS  sg13_hv_nmos w=14u l=1.4u ; sees the CSP output
 xmr3   RA    RA    VDD    VDD  sg13_hv_pmos w=2u l=2u    ; mirror, small to keep RA fast
 xmr4   RB    RA    VDD    VDD  sg13_hv_pmos w=2u l=2u    ; mirror, RB falls as OUT passes the tap

@@ -153,8 +153,9 @@ corner of the run in README section 1.
        ff_cold the reset ended 54 mV high. Dead time read 22 us at three corners.
      - serious
      - The replica buffer is an op-amp with an NMOS pair near 2 V and a PMOS common-source
-       output, saturated at 3.0 V and -20 C. Both thresholds are taps of one ladder of 200
-       equal rhigh units. The release comparator turns off the sinks about 16 ns after CSP_OUT
+       output, saturated at 3.0 V and -20 C. The release threshold is a tap of a ladder of
+       33 equal rhigh units, the trip threshold a tap of equal units (R17). The release
+       comparator turns off the sinks about 16 ns after CSP_OUT
        crosses its tap. The level-shift follower and its replica were enlarged to 40 um2
        (their current sources to 40 and 64 um2), which took the landing's spread under
        mismatch from 11 mV to 5 mV.
@@ -202,7 +203,7 @@ corner of the run in README section 1.
      - A release delta of 20 mV is smaller than the 44 to 51 mV that OUT rises after the
        crossing, so the reset would land 24 to 31 mV high.
      - serious
-     - The release tap is 6 units (3 %) under the replica, the rise that remains after the
+     - The release tap is one unit of 33 (3.0 %) under the replica, the rise that remains after the
        crossing (the CSP's own lag proved about 20 ns, not 7 ns) plus the systematic offset
        between the replica and the level shift. Comparator input devices are 10 um2 (trip)
        and 20 um2 (release).
@@ -220,9 +221,13 @@ corner of the run in README section 1.
      - serious
      - Overdrive 0.55 V. The output floor is 0.36 to 0.48 V over the corners, below the
        trip at V_Q - 1.3 V.
+       A tap of V_Q alone put the trip at 1.09 pC at ff_cold, where C_F is 10 % low; the
+       trip threshold is now a tap of V_Q (2 over 3 rhigh units) pulled down by a current
+       (VDD - V_GS) over 5 units, which grows where the capacitors are at bcs (design-failure
+       note "Trip threshold outside its window at ff_cold").
      - ``csp_range`` rows ``csp_trip`` (1.2 to 1.6 pC) and ``csp_linearity`` (1.2 pC against
-       four 0.3 pC steps, within 1 %) at every corner. Both are missed at ff_cold, where the
-       trip falls to 1.09 pC with C_F 10 % low, and stand in the pending list.
+       four 0.3 pC steps, within 1 %) at every corner, met; the crossings with a low supply
+       and bcs capacitors are recorded in the crossing record.
    * - R18
      - From 0 V only the feedback resistor can bring IN its 1.6 pC of idle charge, which
        takes milliseconds, and the VREF_IN filter needs about 5 ms.
@@ -240,6 +245,7 @@ corner of the run in README section 1.
        start-up would grow the run from 68 to about 98 core-minutes.
      - moderate
      - The one-shot shortens ``startup`` to 114 us, the recent-event case is folded into
-       ``residual``, and the long benches are shorter (six linearity events, three residual
-       charges).
+       ``residual``, and the long benches are shorter (five linearity events, three residual
+       charges). The channel benches start from operating-point guesses (``make nodeset``),
+       and the comparator's ladders use 43 rhigh units instead of 241.
      - The measured sum in README section 1.4.
