@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SYMBOLS := $(patsubst design/%.spice,xschem/%.sym,$(wildcard design/*.spice))
 
-.PHONY: all deps netlist symbols diagram demo layout layout-png check test crossings clean
+.PHONY: all deps netlist symbols diagram demo layout layout-png nodeset check test crossings clean
 
 all: netlist
 
@@ -71,9 +71,22 @@ layout-png: build/layout/csp_core.gds
 	$(KLAYOUT) -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/csp_core_layout.png -rd width=800
 
 # ----------------------------------------------------------------------------
+# Operating-point guesses of the channel benches (generated, not committed)
+# ----------------------------------------------------------------------------
+# Three operating points of the channel fixture (tt, ss_hot, ff_cold) written
+# as .nodeset lines that benches/fixture.spice includes, and one of csp_range
+# (tt) for benches/csp_range.sp; see the script. Both files come together.
+nodeset: build/nodeset.spice
+
+build/nodeset.spice: python/heiboost/nodeset.py benches/fixture.spice benches/csp_range.sp \
+                     build/channel.spice build/layout/csp_core.spice \
+                     signoff/heiboost.toml signoff/heiboost.limits.toml
+	env PYTHONPATH=python $(PYTHON) -m heiboost.nodeset
+
+# ----------------------------------------------------------------------------
 # Demo: a 10 pC event at the typical corner
 # ----------------------------------------------------------------------------
-demo: deps netlist
+demo: deps netlist layout nodeset
 	$(PYTHON) python/heiboost/demo.py
 
 # ----------------------------------------------------------------------------
@@ -82,14 +95,14 @@ demo: deps netlist
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: netlist layout test
+check: netlist layout nodeset test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # Block benches at the crossings of the ranges, outside CI (record in doc/crossings.rst)
-crossings: deps netlist layout
+crossings: deps netlist layout nodeset
 	$(SIGNOFF) run crossings/crossings.toml
 
 clean:

@@ -5,7 +5,10 @@ baseline_step
 
 .include design/baseline.spice
 
-.options method=gear reltol=1e-4
+* This deck's operating point goes straight to gmin stepping, with no direct
+* Newton iteration from the zero guess; the channel benches instead start
+* from the guesses of build/nodeset.spice.
+.options method=gear reltol=1e-4 noopiter
 
 * ============================================================================
 * Supplies and bias

@@ -33,6 +33,11 @@ rtest  test   0      50
 .include design/csp_core.spice
 .include design/csp.spice
 
+* This deck's operating point goes straight to gmin stepping, with no direct
+* Newton iteration from the zero guess; the channel benches instead start
+* from the guesses of build/nodeset.spice.
+.options noopiter
+
 .ac dec 40 1k 1g
 
 .control

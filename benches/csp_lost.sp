@@ -32,6 +32,11 @@ idet3  0 det pulse(0 {20p/10n} {t3} 1n 1n 9n 1)
 
 .include design/csp_core.spice
 .include design/csp.spice
+* This deck's operating point goes straight to gmin stepping, with no direct
+* Newton iteration from the zero guess; the channel benches instead start
+* from the guesses of build/nodeset.spice.
+.options noopiter
+
 .tran 5n 27u
 
 .csparam half={vdd/2}

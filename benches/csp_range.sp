@@ -85,6 +85,12 @@ idetd  0      detd   pwl(0 0 2u 0 2.01u 0.5u)
 * held at its idle level for the operating point only, as in the channel benches.
 .ic v(sata)=0 v(satb)=0 v(satc)=0
 
+* The operating point starts from the guesses of this deck's own operating
+* point at tt (make nodeset) and goes straight to gmin stepping. From a zero
+* guess it failed at some crossings of the ranges, with or without noopiter.
+.include build/nodeset_csp_range.spice
+.options noopiter
+
 .tran 20n 20u
 
 .csparam half={vdd/2}

@@ -2,6 +2,8 @@
 * fixture.spice  Supplies, bias, loads and detector for channel benches
 * ============================================================================
 .include build/channel.spice
+* first guesses of the operating point at the supply's corner (make nodeset)
+.include build/nodeset.spice
 
 * supply and bias
 vdd    vdd    0      {vdd}

@@ -37,7 +37,10 @@ ctac   tac_out 0     2p
 
 .include design/csp_core.spice
 .include design/csp.spice
-.options sparse
+* This deck's operating point goes straight to gmin stepping, with no direct
+* Newton iteration from the zero guess; the channel benches instead start
+* from the guesses of build/nodeset.spice.
+.options sparse noopiter
 
 .control
 set filetype=ascii

@@ -74,7 +74,10 @@ vx_rst    x_rst     0         dc 1.0
 cl_rst    out_rst   0         2p
 
 
-.options method=gear reltol=1e-4
+* This deck's operating point goes straight to gmin stepping, with no direct
+* Newton iteration from the zero guess; the channel benches instead start
+* from the guesses of build/nodeset.spice.
+.options method=gear reltol=1e-4 noopiter
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -28,6 +28,11 @@ isink     sum       0         pwl(0 0 {t_sink} 0 {t_sink + 10n} 2u {t_sink + t_c
 
 xtac      sum       out       rst       ref       low       ib        vdd  0  tac
 
+* This deck's operating point goes straight to gmin stepping, with no direct
+* Newton iteration from the zero guess; the channel benches instead start
+* from the guesses of build/nodeset.spice.
+.options noopiter
+
 .tran 20n 19u
 
 .csparam supply={vdd}
