@@ -51,11 +51,15 @@ run by ``make crossings`` outside CI.
 2. Results
 ==========
 
-The figures come from one ``make crossings`` run of this revision, with every block simulated
-from its schematic and the CSP core from its extracted layout. Each block's shortest bench
-was run: ``channel`` (ctrl and the whole channel), ``deadtime`` and ``csp_range`` (comparator
-and CSP), ``csp_loop``, ``tac_loop`` and ``tac_range`` (TAC), ``baseline_step`` and
-``startup`` (ctrl's power-on and the bias block). The table gives each row at each crossing.
+The figures come from one ``make crossings`` run of this revision (``signoff run
+crossings/crossings.toml``, 120 s of wall time and 12 core-minutes), with every block
+simulated from its schematic and the CSP core from its extracted layout. Each block's
+shortest bench was run: ``channel`` (ctrl and the whole channel), ``deadtime`` and
+``csp_range`` (comparator and CSP), ``csp_loop``, ``tac_loop`` and ``tac_range`` (TAC),
+``baseline_step`` and ``startup`` (ctrl's power-on and the bias block). The channel benches
+start from the operating-point guesses of ``make nodeset`` chosen by the supply, and
+``csp_range`` from its own guesses at tt. The table gives each row at each crossing; a
+missed figure is in bold.
 
 .. list-table::
    :header-rows: 1
@@ -98,31 +102,31 @@ and CSP), ``csp_loop``, ``tac_loop`` and ``tac_range`` (TAC), ``baseline_step`` 
    * - Dead time after 20 pC, us
      - 15
      - 8.98
-     - 8.97
      - 8.98
-     - 8.80
+     - 8.98
+     - 8.81
      - 9.13
    * - Reset landing, mV
      - 25
-     - -2.5
-     - +7.8
-     - +1.3
-     - -3.6
-     - +5.1
+     - -5.1
+     - +5.3
+     - -1.3
+     - -6.8
+     - +2.7
    * - CSP trip, pC
      - 1.2 to 1.6
-     - 1.23
-     - **1.02**
-     - 1.20
+     - 1.24
+     - **1.16**
      - 1.29
-     - **1.17**
+     - 1.51
+     - 1.22
    * - CSP step of 1.2 pC against 4 x 0.3 pC
      - 1 %
      - 0.10 %
      - **tripped**
-     - **tripped**
      - 0.07 %
-     - **tripped**
+     - 0.07 %
+     - 0.11 %
    * - CSP loop phase margin, deg
      - 45
      - 68.7
@@ -174,7 +178,7 @@ and CSP), ``csp_loop``, ``tac_loop`` and ``tac_range`` (TAC), ``baseline_step`` 
      - 26.4
    * - Idle from 0 V, then 10 pC at 100 us
      - idle, 0.85 to 1.15 V
-     - 1.086
+     - 1.085
      - 1.083
      - 1.080
      - 0.936
@@ -183,11 +187,18 @@ and CSP), ``csp_loop``, ``tac_loop`` and ``tac_range`` (TAC), ``baseline_step`` 
 3. Cases missed
 ===============
 
-The CSP trip falls under 1.2 pC wherever C_F is at bcs and V_Q is low: 1.02 pC at ff_hot_low
-and 1.17 pC at ss_hot_bcs, and the 1.2 pC linearity step trips there and at ss_bcs. It is the
-case that also misses at the locked corner ff_cold, it has its attempt record, and it stands
-in the pending list. The TAC output keeps 0.47 V or more below VDD at the crossing that
-finding R3 names (ss, 3.0 V, 85 C, capacitors at bcs), and every other row holds at every
-crossing. The linearity row was read again with ``csp_range`` alone at each crossing after
-the bench learned to report a step that trips as a 100 % error; the other rows are from the
-whole run.
+One case misses: at ff_hot_low (ff devices, 3.0 V, 85 C, capacitors at bcs) the CSP trip
+is 1.16 pC, so the 1.2 pC linearity step trips there too. There C_F with its parasitics is
+about 0.915 pF and the output swings only from V_Q (1.716 V) down to its floor (0.478 V),
+which holds about 1.13 pC, so no threshold above the floor gives 1.2 pC; it would take a
+higher V_Q or a lower floor. The trip threshold's supply term, which keeps the trip inside
+its window at the locked corners, works against it at 3.0 V with bcs capacitors. The case
+stands in the pending list as ``crossing_csp_trip`` and in the attempt record of csp_trip.
+The TAC output keeps 0.47 V or more below VDD at the crossing that finding R3 names (ss,
+3.0 V, 85 C, capacitors at bcs), and every other row holds at every crossing.
+
+The first run of this revision found no operating point for ``csp_range`` at ff_hot_low
+(gmin and source stepping failed). Without noopiter the same deck failed at tt instead, and
+guesses for its sixteen main nodes gave a wrong operating point at ff_hot_low (a trip of
+1.78 pC). With the guesses of every node from its own tt operating point it converged at
+the four locked corners (the sign-off run of README section 1) and at the five crossings.
