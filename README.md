@@ -2,9 +2,10 @@
 
 heiboost is one channel of a multichannel readout chip for segmented silicon detectors. It is a
 low-noise charge-sensitive preamplifier (CSP) with a fast reset and a baseline-corrected
-time-to-amplitude converter (TAC), on IHP SG13G2 with the 3.3 V devices. Events below about
-1.3 pC are integrated linearly on C_F = 1 pF. A larger event saturates the CSP, a comparator
-asserts SAT, and a 2 uA cascoded sink removes the input charge while its twin charges the TAC.
+time-to-amplitude converter (TAC), on IHP SG13G2 with the 3.3 V devices. Events below the
+trip, 1.3 to 1.5 pC over the corners, are integrated linearly on C_F = 1 pF. A larger event
+saturates the CSP, a comparator asserts SAT, and a 2 uA cascoded sink removes the input charge
+while its twin charges the TAC.
 The TAC flat top is
 
     V_TAC = (I_RESET*T - C_LPF*(V1 - V0)) / C_TAC        C_LPF = C_F = 1 pF, C_TAC = 10 pF
@@ -22,7 +23,8 @@ bench simulates that core from its extracted layout.
 
 ## 1. Results
 
-The figures below come from one `signoff run signoff/heiboost.toml` of this revision at the
+The figures below come from the `signoff run signoff/heiboost.toml` inside one `.ci/run` on a
+clean clone of this revision, at the
 four locked corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold
 (3.6 V, -20 C). Every block is simulated from its schematic except the CSP core, which is
 simulated from its extracted layout (capacitance only). The ENC is an estimate from .noise.
@@ -35,18 +37,18 @@ The table gives each row with its limit, its figure at each corner and its state
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
 | TAC flat top at 10 pC (`channel`) | 0.95 to 1.05 V at tt, 0.85 to 1.15 V | 0.999 V | 0.920 V | 0.934 V | 1.089 V | met |
-| TAC INL, 2 to 20 pC (`linearity`) | 1 % FS | 0.020 % | 0.034 % | 0.025 % | 0.031 % | met |
-| Residual 0 to 0.56 pC, 3 pC event (`residual`) | 1 % | 0.023 % | 0.043 % | 0.011 % | 0.121 % | met |
+| TAC INL, 2 to 20 pC, five events (`linearity`) | 1 % FS | 0.015 % | 0.017 % | 0.019 % | 0.021 % | met |
+| Residual 0 to 0.56 pC, 3 pC event (`residual`) | 1 % | 0.023 % | 0.042 % | 0.011 % | 0.120 % | met |
 | Dead time after 20 pC (`deadtime`) | 15 us (stretch 8 us) | 8.89 us | 9.13 us | 8.97 us | 8.62 us | met, stretch missed |
-| Reset landing, 1 us after the reset | 25 mV | -1.9 mV | -5.1 mV | -11.2 mV | +2.0 mV | met |
-| Landing and dead time, 10 mismatch samples at tt | 25 mV, 15 us | -11.3 to +3.1 mV, 8.66 to 9.42 us | | | | met |
-| Gain spread, 30 mismatch samples (`gain`) | sigma/mean 0.5 % | 0.196 % | | | | met |
+| Reset landing, 1 us after the reset | 25 mV | -4.8 mV | -7.9 mV | -14.2 mV | -0.9 mV | met |
+| Landing and dead time, 10 mismatch samples at tt | 25 mV, 15 us | -13.4 to +1.2 mV, 8.66 to 9.43 us | | | | met |
+| Gain spread, 30 mismatch samples (`gain`) | sigma/mean 0.5 % | 0.195 % | | | | met |
 | ENC, 4 pF, CR-(RC)^4, 1 us (`noise`) | 250 e (stretch 150 e) | 122 e | 138 e | 119 e | 114 e | met, stretch met |
 | Static power (`power`) | 2.0 mW at tt | 1.53 mW | | | | met |
 | CSP loop phase margin (`csp_loop`) | 45 deg | 68.1 | 67.5 | 66.8 | 68.8 | met |
 | TAC loop phase margin, worst mode (`tac_loop`) | 45 deg | 67.1 | 68.5 | 70.4 | 65.1 | met |
-| CSP trip (`csp_range`) | 1.2 to 1.6 pC | 1.26 pC | 1.42 pC | 1.50 pC | 1.09 pC | open at ff_cold |
-| CSP step of 1.2 pC against 4 x 0.3 pC | 1 % | 0.07 % | 0.02 % | 0.08 % | tripped (100 %) | open at ff_cold |
+| CSP trip (`csp_range`) | 1.2 to 1.6 pC | 1.405 pC | 1.498 pC | 1.525 pC | 1.302 pC | met |
+| CSP step of 1.2 pC against 4 x 0.3 pC | 1 % | 0.07 % | 0.02 % | 0.08 % | 0.09 % | met |
 | Power-on one-shot (`startup`) | 20 to 50 us | 28.5 us | 31.5 us | 27.2 us | 25.0 us | met |
 | Idle from 0 V, then 10 pC at 100 us | idle, 0.85 to 1.15 V | 0.999 V | 0.920 V | 0.934 V | 1.089 V | met |
 | Transfer, flat top and TAC reset window | 0.5 to 2 us, 2 us, 0.5 us | 0.79, 3.03, 0.72 us | 0.87, 3.36, 0.79 us | 0.73, 2.80, 0.66 us | 0.69, 2.64, 0.63 us | met |
@@ -55,7 +57,7 @@ The table gives each row with its limit, its figure at each corner and its state
 | TAC reset level 0.5 us into a reset | 2 mV | 0.87 mV | 0.17 mV | 0.69 mV | 0.19 mV | met |
 | Baseline X after a 0.56 V fall, 150 us (`baseline_step`) | 5 mV | < 0.001 mV | < 0.001 mV | < 0.001 mV | < 0.001 mV | met |
 | Baseline hold error, kick when S_H closes | 5 mV, 2 mV | 2.0, 0.85 mV | 1.9, 0.50 mV | 1.9, 0.53 mV | 2.3, 1.27 mV | met |
-| Charge lost from IN at 2 / 10 / 20 pC (`csp_lost`) | 10 fC | 0.8 / 2.1 / 2.3 | 0.6 / 1.0 / 3.1 | 0.5 / 1.3 / 1.7 | 0.1 / 2.2 / 1.6 | met |
+| Charge lost from IN at 2 / 10 / 20 pC (`csp_lost`) | 10 fC | 0.6 / 1.8 / 2.4 | 0.3 / 0.6 / 0.2 | 0.8 / 0.5 / 2.2 | 0.1 / 2.1 / 1.4 | met |
 | IN at 40 pC (`overrange`) | 4 V | 5.17 V | 5.21 V | 5.26 V | 5.10 V | open |
 | PILEUP through the 40 pC and pile-up flat tops | high | yes | yes | yes | yes | met |
 | PILEUP low for the clean event 5 us after a pile-up | low | yes | yes | yes | yes | met |
@@ -63,9 +65,8 @@ The table gives each row with its limit, its figure at each corner and its state
 | 3 pC event 20 us after 0.56 pC: within 1 % or flagged | flagged or 1 % | flagged (2.8 % off) | flagged | flagged | flagged | met |
 | Model agreement, sequencer bench, reset test and flow | | | | | | not built |
 
-The CSP misses its trip window at ff_cold only, where C_F is 10 % low and V_Q 4 % low, so the
-1.2 pC linearity step trips there too. IN above 4 V at 40 pC needs a clamp that is steeper
-than a MOS device allows. Both analyses and the attempts are in `doc/notes/attempts/`.
+IN above 4 V at 40 pC needs a clamp that is steeper than a MOS device allows; after three
+recorded attempts in `doc/notes/attempts/` the row stays open with the built figure.
 
 ### 1.2 Noise budget
 
@@ -110,15 +111,19 @@ independent units.
 ### 1.4 Run time
 
 The whole CI run, `.ci/run` on a clean clone with both configurations and the planted faults,
-took 91, 112 and 109 core-minutes in three runs of nearly the same revision, measured as the
-CPU time of the process and its children on an otherwise idle 8-core machine (13 to 16
-minutes of wall time). Every run was slower by about the same share in the later two, so the
-machine's speed varies by that much. The budget is 60 core-minutes, so this is an open
-item in `signoff/pending`. Of the simulations, the gain bench's 30 samples took 31 to 38
-minutes, linearity 13 to 18, residual 11 to 14, deadtime with its 10 samples about 10,
-overrange 9 to 11 and startup 6. Faster simulator settings (reltol 1e-3, the default trtol,
-trapezoidal integration) stopped with "timestep too small" in some of the channel, deadtime
-and startup runs at some corner, so the runs keep gear integration, reltol 1e-4 and trtol 1.
+took 60.9 core-minutes (3,644 s of user and 8 s of system CPU time of the process and its
+children, `/usr/bin/time`, on an otherwise idle 8-core machine; 8.8 minutes of wall time).
+The budget is 60 core-minutes, so this stays an open item in `signoff/pending` after three
+recorded attempts (`doc/notes/attempts/ci_budget-*.md`). By the times of the run folders the
+gain bench's 30 samples took 20.5 core-minutes, residual 8.4, linearity 8.3, overrange 6.3,
+deadtime with its 10 samples 5.7 and startup 3.7; `signoff/csp_core.toml`, the operating-point
+guesses, the tests and the builds took about one core-minute together. Earlier revisions of
+this design took 91 to 112 core-minutes; the channel benches now start from operating-point
+guesses (`make nodeset`), and the comparator holds 44 rhigh units instead of 242. Looser
+simulator tolerances (reltol 3e-4 or 1e-3) would save a further quarter, but they stopped the
+channel run at tt with "timestep too small" at the release of the reset, where one coarse step
+takes RST, SAT, XFER and the TAC reset latch through their edges together; the runs keep gear
+integration, reltol 1e-4 and trtol 1.
 
 The crossing runs (`make crossings`, outside CI) are recorded in `doc/crossings.rst`.
 

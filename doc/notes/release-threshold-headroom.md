@@ -11,3 +11,8 @@ Fix: the replica buffer is an NMOS pair near 2 V with a PMOS common-source outpu
 ladder is 200 equal rhigh units. At ss_cold every analog device of the comparator keeps at
 least 0.5 V of drain-source voltage above its saturation voltage, and the ladder top follows
 the replica within 1 mV at every corner.
+
+The ladder was later cut to 33 equal units (w=1u l=30u) with the release tap one unit under
+the top, the same 3.0 %, and the trip threshold moved to arms of its own (see the note on
+the trip threshold); the fewer devices save run time. The landing moved by about 3 mV
+(deadtime, every corner, in the sign-off run of the README).

@@ -27,9 +27,10 @@ trip 1.405 pC at tt, 1.498 pC at ss_hot, 1.525 pC at ss_cold and 1.302 pC at ff_
 1.2 pC step is linear within 0.016 to 0.088 %. Met at every locked corner, 75 fC inside the
 window at its closest (ss_cold).
 
-At the crossings, see the crossing record (Design record at the crossings, CSP range). With
-the first version: ss_cold_bcs 1.219 pC, ss_bcs 1.267, ff_wcs 1.478, ss_hot_bcs 1.194 and
-ff_hot_low 1.135 pC. At 3.0 V with capacitors at bcs the supply term no longer makes up for
-C_F, and at ff_hot_low the output swing from V_Q (1.716 V) to the floor (0.478 V) holds only
+At the crossings (make crossings, "heiboost channel: crossing run record", sections 2 and 3)
+the trip is 1.24, 1.16, 1.29, 1.51 and 1.22 pC at ss_cold_bcs, ff_hot_low, ss_bcs, ff_wcs
+and ss_hot_bcs; only ff_hot_low misses. With the first version they were 1.219, 1.135,
+1.267, 1.478 and 1.194 pC. At 3.0 V with capacitors at bcs the supply term no longer makes
+up for C_F, and at ff_hot_low the output swing from V_Q (1.716 V) to the floor (0.478 V) holds only
 1.13 pC of a 0.915 pF C_F, so no threshold can give 1.2 pC there; it would take a higher
 V_Q or a lower floor.
