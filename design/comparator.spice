@@ -79,8 +79,9 @@ xr33   L32   VSS   VSS    rhigh w=1u l=30u
 *   V_Q - VTRIP = (2/5) V_Q + (2*3/5)/5 (VDD - V_GS(xmtd))
 *               = 0.40 V_Q + 0.24 (VDD - V_GS)
 * Every resistor here is one 544 kohm rhigh unit (w=1u l=400u), so both
-* coefficients are ratios of unit counts. At ff_cold VTRIP sits about 0.45 V
-* above VSS, about 0.1 V above the output floor.
+* coefficients are ratios of unit counts. At ff_cold VTRIP sits 0.41 V above
+* VSS, 54 mV above the output floor (0.36 V), so OUT still crosses it before
+* the CSP saturates: the output swing holds 1.34 pC there, the trip is 1.30 pC.
 xtu1   VQB   TU1   VSS    rhigh w=1u l=400u              ; upper arm, 2 units
 xtu2   TU1   VTRIP VSS    rhigh w=1u l=400u
 xtd1   VTRIP TD1   VSS    rhigh w=1u l=400u              ; lower arm, 3 units

@@ -111,10 +111,11 @@ independent units.
 ### 1.4 Run time
 
 The whole CI run, `.ci/run` on a clean clone with both configurations and the planted faults,
-took 60.9 core-minutes (3,644 s of user and 8 s of system CPU time of the process and its
-children, `/usr/bin/time`, on an otherwise idle 8-core machine; 8.8 minutes of wall time).
-The budget is 60 core-minutes, so this stays an open item in `signoff/pending` after three
-recorded attempts (`doc/notes/attempts/ci_budget-*.md`). By the times of the run folders the
+took 60.9 and 57.8 core-minutes in two runs of this revision (user and system CPU time of the
+process and its children, `/usr/bin/time`, on an otherwise idle 8-core machine; 8.8 and 8.4
+minutes of wall time). The budget is 60 core-minutes, which the first run exceeded, so this
+stays an open item in `signoff/pending` after three recorded attempts
+(`doc/notes/attempts/ci_budget-*.md`). By the times of the run folders, in the first run, the
 gain bench's 30 samples took 20.5 core-minutes, residual 8.4, linearity 8.3, overrange 6.3,
 deadtime with its 10 samples 5.7 and startup 3.7; `signoff/csp_core.toml`, the operating-point
 guesses, the tests and the builds took about one core-minute together. Earlier revisions of

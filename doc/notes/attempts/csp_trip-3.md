@@ -11,8 +11,8 @@ would leave only the 1.22 of C_F, but the channel has no reference that holds wi
 +-4 % that this leaves; the V_GS of a diode spreads by +-6 % and an rhigh resistor by +-25 %.
 What does move against C_F in the locked corners is the supply: 3.6 V where the capacitors
 are at bcs and 3.0 V where they are at wcs. At ff_cold the step is also capped by the output
-floor (0.358 V): VTRIP must stay about 0.1 V above it, so ff_cold can reach about 1.25 pC and
-no more.
+floor (0.358 V): VTRIP must stay above it, and the swing from V_Q to the floor holds only
+1.34 pC of a 0.915 pF C_F there.
 
 Change: VTRIP is now a tap of the V_Q replica (2 over 3 units of a 544 kohm rhigh unit,
 w=1u l=400u) that a current of (VDD - V_GS)/5 units pulls down, so that
@@ -25,7 +25,9 @@ ss_hot, ss_cold and ff_cold; the longer unit needs a quarter of the devices.)
 Result (csp_range on the schematic with the extracted core, `signoff sim` one run a corner):
 trip 1.405 pC at tt, 1.498 pC at ss_hot, 1.525 pC at ss_cold and 1.302 pC at ff_cold; the
 1.2 pC step is linear within 0.016 to 0.088 %. Met at every locked corner, 75 fC inside the
-window at its closest (ss_cold).
+window at its closest (ss_cold). At ff_cold VTRIP sits 0.41 V above VSS, 54 mV above the
+output floor (operating point of `make nodeset`), so the trip comes 40 fC before the CSP
+saturates; a smaller supply term would give that margin back at the cost of the upper end.
 
 At the crossings (make crossings, "heiboost channel: crossing run record", sections 2 and 3)
 the trip is 1.24, 1.16, 1.29, 1.51 and 1.22 pC at ss_cold_bcs, ff_hot_low, ss_bcs, ff_wcs
