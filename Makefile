@@ -75,12 +75,12 @@ layout-png: build/layout/csp_core.gds
 # ----------------------------------------------------------------------------
 # Three operating points of the channel fixture (tt, ss_hot, ff_cold) written
 # as .nodeset lines that benches/fixture.spice includes, and one of csp_range
-# (tt) for benches/csp_range.sp; see the script. Both files come together.
-nodeset: build/nodeset.spice
+# (tt) for benches/csp_range.sp; see the script. One run writes both files.
+nodeset: build/nodeset.spice build/nodeset_csp_range.spice
 
-build/nodeset.spice: python/heiboost/nodeset.py benches/fixture.spice benches/csp_range.sp \
-                     build/channel.spice build/layout/csp_core.spice \
-                     signoff/heiboost.toml signoff/heiboost.limits.toml
+build/nodeset.spice build/nodeset_csp_range.spice &: python/heiboost/nodeset.py \
+        benches/fixture.spice benches/csp_range.sp build/channel.spice build/layout/csp_core.spice \
+        signoff/heiboost.toml signoff/heiboost.limits.toml
 	env PYTHONPATH=python $(PYTHON) -m heiboost.nodeset
 
 # ----------------------------------------------------------------------------

@@ -111,9 +111,10 @@ independent units.
 ### 1.4 Run time
 
 The whole CI run, `.ci/run` on a clean clone with both configurations and the planted faults,
-took 60.9 and 57.8 core-minutes in two runs of this revision (user and system CPU time of the
-process and its children, `/usr/bin/time`, on an otherwise idle 8-core machine; 8.8 and 8.4
-minutes of wall time). The budget is 60 core-minutes, which the first run exceeded, so this
+took 60.9, 57.8 and 58.6 core-minutes in three runs of this revision (user and system CPU
+time of the process and its children, `/usr/bin/time`, on an otherwise idle 8-core machine;
+8.4 to 8.8 minutes of wall time). The budget is 60 core-minutes, which the first run exceeded,
+so this
 stays an open item in `signoff/pending` after three recorded attempts
 (`doc/notes/attempts/ci_budget-*.md`). By the times of the run folders, in the first run, the
 gain bench's 30 samples took 20.5 core-minutes, residual 8.4, linearity 8.3, overrange 6.3,

@@ -22,8 +22,9 @@ CPU of .ci/run and its children, /usr/bin/time, otherwise idle 8-core machine, 8
 wall time): linearity 8.3 core-minutes, the gain samples 20.5, residual 8.4, overrange 6.3,
 deadtime 5.7, startup 3.7. A second clean-clone run of the same revision took 57.8
 core-minutes (3,463 s user and 7 s system, 8.4 minutes of wall time; gain 19.6, linearity
-8.2, residual 8.0). The budget is held in one run of two and exceeded by about 1 core-minute
-in the other, within the spread of repeated runs on this machine, so the row stays open:
+8.2, residual 8.0), and a third 58.6 (3,509 s user and 7 s system; its only change was a
+comment). The budget is held in two runs of three and exceeded by about 1 core-minute in the
+other, within the spread of repeated runs on this machine, so the row stays open:
 it is not held with margin.
 What is left: a cure for the latch glitch that stops looser tolerances (a quarter of the
 run), or a channel with fewer logic devices (ctrl holds 342 of the 563 transistors).
