@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SYMBOLS := $(patsubst design/%.spice,xschem/%.sym,$(wildcard design/*.spice))
 
-.PHONY: all deps netlist symbols diagram demo layout layout-png nodeset check test crossings clean
+.PHONY: all deps netlist symbols diagram demo layout layout-png nodeset check test crossings model-fit linearity-fine spectra curves flow cosim block-diagram clean
 
 all: netlist
 
@@ -41,7 +41,11 @@ build/channel.spice: xschem/channel.sch xschem/make_symbols.py xschem/xschemrc $
 	grep -q '^\.subckt channel ' build/channel.spice
 	! grep -q 'IS MISSING' build/channel.spice
 
-# Block diagram for the README, generated from the schematic (needs xvfb-run)
+# Signal-flow diagram for the README
+block-diagram:
+	$(PYTHON) doc/block_diagram.py
+
+# Top level of the schematic as a picture (needs xvfb-run)
 diagram: netlist
 	cd xschem && PDK=ihp-sg13g2 xvfb-run -a $(XSCHEM) --rcfile xschemrc --script ../doc/diagram.tcl channel.sch
 
@@ -84,6 +88,15 @@ build/nodeset.spice build/nodeset_csp_range.spice &: python/heiboost/nodeset.py 
 	env PYTHONPATH=python $(PYTHON) -m heiboost.nodeset
 
 # ----------------------------------------------------------------------------
+# Sequencer for d_cosim in the self-test bench
+# ----------------------------------------------------------------------------
+cosim: build/seq_pair.vvp
+
+build/seq_pair.vvp: rtl/seq.sv tb/seq_pair.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/seq.sv tb/seq_pair.sv
+
+# ----------------------------------------------------------------------------
 # Demo: a 10 pC event at the typical corner
 # ----------------------------------------------------------------------------
 demo: deps netlist layout nodeset
@@ -95,7 +108,7 @@ demo: deps netlist layout nodeset
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: netlist layout nodeset test
+check: netlist layout nodeset cosim test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -104,6 +117,33 @@ check: netlist layout nodeset test
 # Block benches at the crossings of the ranges, outside CI (record in doc/crossings.rst)
 crossings: deps netlist layout nodeset
 	$(SIGNOFF) run crossings/crossings.toml
+
+# ----------------------------------------------------------------------------
+# Self-test sequencer through the stock OpenROAD flow, into build/flow
+# ----------------------------------------------------------------------------
+flow:
+	bash flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Records of the channel model, outside CI (written into doc/)
+# ----------------------------------------------------------------------------
+# The model bench fits the model at each corner from its block benches and
+# checks it against the transistor channel; the records then use the fits.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+model-fit: deps netlist layout nodeset
+	for corner in $(MODEL_CORNERS); do \
+	    $(SIGNOFF) sim signoff/heiboost.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+
+linearity-fine: model-fit
+	env PYTHONPATH=python $(PYTHON) -m heiboost.records linearity build/model
+
+spectra: model-fit
+	env PYTHONPATH=python $(PYTHON) -m heiboost.records spectra build/model
+
+curves: model-fit
+	env PYTHONPATH=python $(PYTHON) -m heiboost.records curves build/model
 
 clean:
 	rm -rf build

@@ -21,6 +21,10 @@ let to = ft_rise + 0.75*(ft_fall - ft_rise)
 meas tran top avg v(tac_out) from=$&from to=$&to
 let amplitude = top - level
 echo "tac_amplitude_v = $&amplitude"
-wrdata build/demo/demo.txt v(in) v(csp_out) v(sat) v(xchan.x) v(tac_out)
+
+* Full precision, because nine digits resolve only 0.1 ps at 16 us and the
+* steps near the edges are a few tenths of a picosecond.
+set numdgt=15
+wrdata build/demo/demo.txt v(in) v(csp_out) v(sat) v(xchan.x) v(tac_out) v(ft_valid)
 .endc
 .end

@@ -56,5 +56,9 @@ let t_to = t_ft_rise + 0.75*(t_ft_fall - t_ft_rise)
 meas tran flat_top avg v(tac_out) from=$&t_from to=$&t_to
 let tac_10pc_v = flat_top - reset_level
 echo "tac_10pc_v = $&tac_10pc_v"
+
+* waveforms for the power-on plot of the datasheet (make curves)
+set wr_singlescale
+wrdata startup_wave.txt v(csp_out) v(sat) v(xchan.pon) v(xchan.tac_rst) v(tac_out)
 .endc
 .end

@@ -11,7 +11,7 @@ heiboost channel: design review record
 
 The plan was reviewed before design work by working concrete cases through it. The table
 below gives each finding with its failing case, its severity, the fix in the design and the
-test or run that covers it. "Open" means the covering run is not built yet.
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -79,8 +79,11 @@ test or run that covers it. "Open" means the covering run is not built yet.
    * - R8
      - A fast return of TEST injects -3.3 pC, which the NMOS sinks cannot remove.
      - serious
-     - The benches hold TEST at VSS and would return it only by a slow ramp.
-     - The self-test bench comes with the sequencer and is open.
+     - The TEST driver returns TEST by a ramp of about 0.2 V/ms from 1 uA / 4096, and the
+       sequencer ignores START for 2^20 clock cycles (52.4 ms) after TEST_DRV falls.
+     - ``test_driver`` rows (slope, return time, hold), ``test_return`` rows (SAT low and
+       CSP_OUT within 200 mV over the first 2 ms of the return, through the channel) and the
+       sequencer's testbench (the wait, a START during the wait) at every corner.
 
 2. Minor findings
 =================
@@ -190,8 +193,8 @@ corner of the run in README section 1.
      - IN reaches 3.45 to 3.7 V in range, above a 3.0 V supply, so an input pad diode to
        VDD would conduct.
      - minor
-     - README section 3 states that IN needs a pad with no diode to VDD, or one to a higher
-       rail. The datasheet takes the statement over.
+     - The datasheet, section 3, states that IN needs a pad with no diode to VDD, or one to
+       a rail of 6 V or more.
      - none
    * - R14
      - The first cut's run was measured at 163 core-minutes on a loaded machine and 68 on an

@@ -4,7 +4,8 @@
 """Runs benches/demo.sp at the typical corner and plots its waveforms.
 
 Writes build/demo/demo.png and prints the TAC amplitude that the deck
-measured. The kit's typical models are loaded from $PDK_ROOT.
+measured next to the one from flat-top averaging of its waveforms. The
+kit's typical models are loaded from $PDK_ROOT.
 """
 
 import os
@@ -16,8 +17,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+
+from heiboost import flattop  # noqa: E402
+
 FOLDER = ROOT / "build" / "demo"
-SIGNALS = ["IN", "CSP_OUT", "SAT", "X", "TAC_OUT"]
+SIGNALS = ["IN", "CSP_OUT", "SAT", "X", "TAC_OUT", "FT_VALID"]
+VDD = 3.3
 
 
 def models():
@@ -48,19 +54,26 @@ def main():
 
     data = np.loadtxt(FOLDER / "demo.txt")
     time_us = data[:, 0] * 1e6
+    trace = {name: data[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
+    averaged = flattop.amplitudes(data[:, 0], trace["TAC_OUT"], trace["FT_VALID"], trace["SAT"], logic_high=VDD)
+    if averaged.size != 1:
+        sys.exit(f"demo: {averaged.size} flat tops in the trace, one expected")
+
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(len(SIGNALS), 1, sharex=True, figsize=(7, 8))
-    for index, (axis, name) in enumerate(zip(axes, SIGNALS)):
-        axis.plot(time_us, data[:, 2 * index + 1], linewidth=1)
+    figure, axes = plt.subplots(len(SIGNALS), 1, sharex=True, figsize=(7, 9))
+    for axis, name in zip(axes, SIGNALS):
+        axis.plot(time_us, trace[name], linewidth=1)
         axis.set_ylabel(f"{name} (V)")
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (us)")
     axes[0].set_title("10 pC event, typical corner, schematic")
     figure.tight_layout()
     figure.savefig(FOLDER / "demo.png", dpi=90)
-    print(f"TAC amplitude for 10 pC: {float(match[1]):.4f} V  (schematic, typical corner; plot in {FOLDER / 'demo.png'})")
+    print(f"TAC amplitude for 10 pC, schematic, typical corner (plot in {FOLDER / 'demo.png'})")
+    print(f"  deck measurement       {float(match[1]):.4f} V")
+    print(f"  flat-top averaging     {averaged[0]:.4f} V")
 
 
 if __name__ == "__main__":

@@ -40,6 +40,8 @@ def shaped_peak(frequency, transfer, tau, order=4, span=40.0, points=2 ** 17):
     frequency = np.asarray(frequency, dtype=float)
     transfer = np.asarray(transfer, dtype=complex)
     _check_grid(frequency, transfer)
+    if not np.all(np.isfinite(transfer)) or np.any(transfer == 0):
+        raise ValueError("transfer has zero or undefined points")
     step = 1.0 / (span * tau)
     grid = np.arange(points // 2 + 1) * step
     log_magnitude = np.interp(np.log(np.maximum(grid, frequency[0])), np.log(frequency),
@@ -67,5 +69,5 @@ def enc_electrons(frequency, density, transfer_frequency, transfer, tau, order=4
 def _check_grid(frequency, values):
     if frequency.ndim != 1 or frequency.size < 10 or values.shape != frequency.shape:
         raise ValueError("spectrum needs at least ten points on one frequency grid")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise ValueError("frequency grid must be positive and rising")
