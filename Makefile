@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SYMBOLS := $(patsubst design/%.spice,xschem/%.sym,$(wildcard design/*.spice))
 
-.PHONY: all deps netlist symbols diagram demo layout layout-png nodeset check test crossings model-fit linearity-fine spectra curves flow cosim block-diagram clean
+.PHONY: all deps netlist symbols diagram demo layout layout-png nodeset check test crossings model-fit linearity-fine spectra curves records flow cosim block-diagram clean
 
 all: netlist
 
@@ -144,6 +144,12 @@ spectra: model-fit
 
 curves: model-fit
 	env PYTHONPATH=python $(PYTHON) -m heiboost.records curves build/model
+
+# all three from one fit
+records: model-fit
+	env PYTHONPATH=python $(PYTHON) -m heiboost.records linearity build/model "make records"
+	env PYTHONPATH=python $(PYTHON) -m heiboost.records spectra build/model "make records"
+	env PYTHONPATH=python $(PYTHON) -m heiboost.records curves build/model "make records"
 
 clean:
 	rm -rf build

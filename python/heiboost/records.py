@@ -3,13 +3,14 @@
 # ============================================================================
 """Writes the model's long records into doc/.
 
-    python -m heiboost.records linearity FOLDER   # make linearity-fine
-    python -m heiboost.records spectra FOLDER     # make spectra
-    python -m heiboost.records curves FOLDER      # make curves
+    python -m heiboost.records linearity FOLDER [COMMAND]   # make linearity-fine
+    python -m heiboost.records spectra FOLDER [COMMAND]     # make spectra
+    python -m heiboost.records curves FOLDER [COMMAND]      # make curves
 
 FOLDER holds one signoff run of the `model` bench for each corner
 (FOLDER/CORNER/spec/model/CORNER/model.json). Each record is an .rst page and
-a PNG, both written here, naming the revision and the date of the run.
+a PNG, both written here, naming the revision, the date and the command of
+the run (COMMAND, by default the make target of the record).
 """
 
 import datetime
@@ -40,6 +41,15 @@ def run_name(command):
                               capture_output=True, text=True).stdout.strip() or "unknown"
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     return f"`{command}` at revision {revision} on {date}"
+
+
+COMMAND = {}
+
+
+def heading(title, command):
+    command = COMMAND.get("name", command)
+    return [title, "=" * len(title), "",
+            f"This record was written by {run_name(command)} (python/heiboost/records.py)."]
 
 
 def parameters(folder):
@@ -84,11 +94,7 @@ def linearity(folder):
     figure.tight_layout()
     figure.savefig(DOC / "linearity_fine.png", dpi=80)
 
-    lines = [
-        "Fine linearity sweep",
-        "====================",
-        "",
-        f"This record was written by {run_name('make linearity-fine')} (python/heiboost/records.py).",
+    lines = heading("Fine linearity sweep", "make linearity-fine") + [
         "The figures come from the channel model, whose parameters were fitted by the `model` bench at",
         "each corner from block benches of the schematic blocks and the extracted CSP core. The charge",
         "runs from 2 to 20 pC in 0.1 pC steps, and the INL is taken from a least-squares line, in percent",
@@ -153,11 +159,7 @@ def spectra(folder):
     figure.tight_layout()
     figure.savefig(DOC / "spectra.png", dpi=80)
 
-    lines = [
-        "Pulse-height spectra",
-        "====================",
-        "",
-        f"This record was written by {run_name('make spectra')} (python/heiboost/records.py).",
+    lines = heading("Pulse-height spectra", "make spectra") + [
         "The figures come from the channel model with its tt fit from the `model` bench (block benches",
         "of the schematic blocks and the extracted CSP core). Each line holds "
         f"{EVENTS} events (seed {SEED}).",
@@ -274,11 +276,7 @@ def curves(folder):
     figure.tight_layout()
     figure.savefig(DOC / "power_on.png", dpi=80)
 
-    lines = [
-        "Main curves",
-        "===========",
-        "",
-        f"This record was written by {run_name('make curves')} (python/heiboost/records.py).",
+    lines = heading("Main curves", "make curves") + [
         "The ENC comes from .noise of the noise bench at tt (schematic blocks and extracted CSP core)",
         "with the detector capacitance changed, the reset width and the residual rejection from the",
         "channel model fitted at each corner, and the power-on waveform from the startup bench at tt.",
@@ -298,9 +296,11 @@ def curves(folder):
 
 def main(arguments):
     commands = {"linearity": linearity, "spectra": spectra, "curves": curves}
-    if len(arguments) != 2 or arguments[0] not in commands:
+    if len(arguments) not in (2, 3) or arguments[0] not in commands:
         print(__doc__, file=sys.stderr)
         return 2
+    if len(arguments) == 3:
+        COMMAND["name"] = arguments[2]
     return commands[arguments[0]](arguments[1])
 
 
