@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SYMBOLS := $(patsubst design/%.spice,xschem/%.sym,$(wildcard design/*.spice))
 
-.PHONY: all deps netlist symbols diagram demo layout layout-png nodeset check test crossings model-fit linearity-fine spectra curves records flow cosim block-diagram clean
+.PHONY: all deps netlist symbols diagram demo layout layout-png nodeset check test crossings model-fit linearity-fine spectra curves records flow cosim block-diagram characteristics clean
 
 all: netlist
 
@@ -40,6 +40,12 @@ build/channel.spice: xschem/channel.sch xschem/make_symbols.py xschem/xschemrc $
 	    -o ../build -N channel.spice channel.sch
 	grep -q '^\.subckt channel ' build/channel.spice
 	! grep -q 'IS MISSING' build/channel.spice
+
+# Datasheet table from the figures of the last signoff run (RUN names that run)
+RUN ?= the last signoff run
+characteristics:
+	$(PYTHON) doc/characteristics.py build/signoff/heiboost/spec/values.csv \
+	    build/signoff/heiboost/spec/table.md "$(RUN)"
 
 # Signal-flow diagram for the README
 block-diagram:

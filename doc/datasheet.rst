@@ -2,9 +2,9 @@
 .. datasheet.rst  heiboost channel datasheet
 .. ============================================================================
 
-======================================================================
+=============================================================================
 heiboost: charge-sensitive channel with fast reset and baseline-corrected TAC
-======================================================================
+=============================================================================
 
 1. Description
 ==============
@@ -31,14 +31,15 @@ Features:
   process
 - residual charge of up to 0.56 pC on C_F rejected to 0.12 % or better
 - dead time after 20 pC of about 9 us
-- ENC about 120 e rms with a 4 pF detector and CR-(RC)^4 shaping of 1 us (from .noise)
+- ENC of 114 to 138 e rms with a 4 pF detector and CR-(RC)^4 shaping of 1 us (from .noise)
 - 1.5 mW at 3.3 V
 - self-test of the whole reset path from a 20 MHz clock, with a slow return of the test step
-- channel model with parameters from block benches, within 0.1 % of the transistors at 10 pC
+- channel model with parameters from block benches, within 0.07 % of the transistors at 10 pC
 
-Every figure in this datasheet names the run that made it and whether it comes from the channel
-model, from the schematic blocks with the CSP core as extracted from its layout, or from the
-logic. Section 4 lists every row with its limit.
+The figures in this datasheet come from ``.ci/run`` on a clean clone of revision 93ff817 (the
+rows of section 4) and from the model records of section 5, which name their own run. Each says
+whether it comes from the channel model, from the schematic blocks with the CSP core as
+extracted from its layout, or from the logic. Section 4 lists every row with its limit.
 
 2. Block diagram and pins
 =========================
@@ -91,8 +92,8 @@ IBIAS                           10 uA                          from a source wit
 Detector                        4 pF behind 50 ohm             ENC against capacitance in section 5
 Event charge                    2 to 20 pC                     above 20 pC the TAC clips and PILEUP is set
 CSP_OUT and TAC_OUT load        2 pF each
-IN during an event in range     up to 3.45 to 3.7 V            above VDD at the 3.0 V corners
-IN during a 40 pC event         5.10 to 5.26 V                 see section 8
+IN during an event in range     above VDD at 3.0 V             about 3.2 V at 20 pC from the model's C_IN
+IN during a 40 pC event         5.10 to 5.26 V                 ``overrange`` bench, see section 9
 =============================== ============================== ===========================================
 
 During a 20 pC event IN rises above VDD at the 3.0 V corners, and a 40 pC event lifts it to
@@ -115,8 +116,8 @@ each corner. Its record, with the INL of each corner, is in ``doc/linearity_fine
 
 The ENC against the detector capacitance comes from .noise at tt. The reset width against the
 charge and the residual rejection come from the model. The dead time after 20 pC is the reset
-width plus about 0.2 us for the release and the landing of CSP_OUT within 50 mV (``deadtime``
-bench). The record is ``doc/curves.rst``.
+width plus 0.08 to 0.12 us for the release and the landing of CSP_OUT within 50 mV (the
+``deadtime`` bench against the model's width at 20 pC). The record is ``doc/curves.rst``.
 
 .. image:: curves.png
 
@@ -171,11 +172,12 @@ follows it by the transfer phase.
 
 The sequencer (``rtl/seq.sv``) runs from VDDD and a 20 MHz CLK. A rising edge of START, after
 two synchroniser flops, raises TEST_DRV. A level shifter takes it to 3.3 V, and the TEST driver
-steps TEST from VSS to VDD in 3 to 6 ns, so C_TEST injects about 3.3 pC. SAT reaches the
+steps TEST from VSS to VDD in 3 to 6 ns, so C_TEST injects C_TEST times VDD, 3.0 to 3.6 pC. SAT reaches the
 sequencer through a 3.3 V to 1.2 V level shifter and two flops. The sequencer counts the clock
 edges at which SAT is high, and when SAT falls it latches PASS = (WIN_LO <= count <= WIN_HI)
 and raises DONE. It then lowers TEST_DRV, and the TEST driver returns TEST to VSS by a ramp of
-about 0.2 V/ms from a current of 1 uA / 4096 into the load. The sequencer ignores START until
+0.2 to 0.3 V/ms from a current of 1 uA / 4096 into its load, in 16 to 18 ms, and then holds it
+through 110 to 220 ohm. The sequencer ignores START until
 2^20 clock cycles (52.4 ms) after TEST_DRV fell, which covers the return and the settling of
 the baseline. A fast return would inject -3.3 pC that the NMOS sinks cannot remove.
 
@@ -187,7 +189,7 @@ SAT to DONE                            3 clock cycles
 SAT time-out                           64 cycles             a test without SAT fails with a count of 0
 Longest count                          1023 cycles           a test that reaches it fails
 Wait after TEST_DRV falls              2^20 cycles, 52.4 ms  START is ignored until then
-Reset width of the test step           about 25 cycles       ``selftest`` bench, tt
+Reset width of the test step           24.5 to 25.9 cycles   ``selftest`` bench, SAT width over the corners
 ====================================== ===================== ==============================================
 
 After RSTN the sequencer is idle at once. A reset that interrupts a test ends the wait as well,
@@ -236,10 +238,10 @@ not found.
 9. Verification status
 ======================
 
-The sign-off runs ``signoff run signoff/heiboost.toml`` and ``signoff run
-signoff/csp_core.toml`` inside ``.ci/run``. The second ends in SIGNOFF PASS (DRC, LVS, the
-extracted core's loop and the planted layout fault). The first ends in SIGNOFF OPEN with the
-items below open, each with its reason in ``signoff/pending``.
+``.ci/run`` on a clean clone of revision 93ff817 ran ``signoff run signoff/csp_core.toml``,
+which ended in SIGNOFF PASS (DRC, LVS, the extracted core's loop and the planted layout fault),
+and ``signoff run signoff/heiboost.toml``, which ended in SIGNOFF OPEN: 69 of its 70 rows were
+met, and the items below are open, each with its reason in ``signoff/pending``.
 
 ============================ ===============================================================================
 Item                         Reason
@@ -247,11 +249,12 @@ Item                         Reason
 ``overrange_in_max``         IN reaches 5.10 to 5.26 V at 40 pC against 4 V. After three recorded attempts a
                              MOS clamp on a follower node could not carry 2 to 4 mA within 0.3 to 0.6 V of
                              the in-range peak without raising the ENC from 122 to 166 e.
-``ci_budget``                the whole CI run takes longer than 60 core-minutes (README section 1.4)
+``ci_budget``                the whole CI run took 104.6 core-minutes against 60 (README section 1.5)
 ``crossing_csp_trip``        at the crossing ff, 3.0 V, 85 C the CSP trip is 1.16 pC against 1.2 pC
 ============================ ===============================================================================
 
-The planted faults are caught in every run: a TAC capacitor drawn 5 % small (``channel_tt``), a
-baseline memory capacitor drawn 10 % small (``model_residual``), a sink gate wired to the wrong
-net in the layout (LVS of ``csp_core``) and a window edge compared with < instead of <= in the
-sequencer (``seq_bench``).
+The four planted faults are caught in that run, each by the row named: the TAC capacitor drawn
+77.4 um square instead of 81.6 um (``channel_tt``), the baseline memory capacitor drawn 10 %
+small (``model_residual``), one TAC sink unit's gate on its drain track in the layout (LVS of
+``csp_core``) and the upper window edge compared with < instead of <= in the sequencer
+(``seq_bench``).

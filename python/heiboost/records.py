@@ -102,15 +102,15 @@ def linearity(folder):
         "",
         "The table gives the gain, the INL and the charge where the INL is largest.",
         "",
-        "=========  ============  ========  ===========  ===========  ===========  ======",
-        "Corner     Gain (V/pC)   INL (%)   Worst (pC)   At 2 pC (V)  At 20 pC (V) State",
-        "=========  ============  ========  ===========  ===========  ===========  ======",
+        "=========  ============  ========  ===========  ============  =============  ======",
+        "Corner     Gain (V/pC)   INL (%)   Worst (pC)   At 2 pC (V)   At 20 pC (V)   State",
+        "=========  ============  ========  ===========  ============  =============  ======",
     ]
     for corner, gain, inl_pct, worst, first, last in rows:
         state = "met" if inl_pct <= INL_LIMIT_PCT else "FAILED"
         lines.append(f"{corner:<9}  {gain:<12.5f}  {inl_pct:<8.4f}  {worst * 1e12:<11.1f}  "
-                     f"{first:<11.4f}  {last:<11.4f}  {state}")
-    lines += ["=========  ============  ========  ===========  ===========  ===========  ======", "",
+                     f"{first:<12.4f}  {last:<13.4f}  {state}")
+    lines += ["=========  ============  ========  ===========  ============  =============  ======", "",
               ".. image:: linearity_fine.png", ""]
     (DOC / "linearity_fine.rst").write_text("\n".join(lines))
     print("\n".join(lines))

@@ -14,25 +14,33 @@ so it measures the event charge at 0.1 V/pC whatever residual charge sat on C_F.
 follows *Experimental Performance of a Highly-Innovative Low-Noise Charge-Sensitive
 Preamplifier With Integrated Range-Booster* (Pullia and Capra), sections 2 and 3.
 
-![channel top level](doc/channel.png)
+A 1.2 V self-test sequencer steps a 1 pF test capacitor, counts the reset width in clock cycles
+and latches PASS against a window. A Python model of the channel, fitted at each corner from
+block benches, runs the long records, and the datasheet is `doc/datasheet.rst`.
 
-The block diagram is the xschem top level `xschem/channel.sch`, written to `doc/channel.png` by
-`make diagram`. Each block is a hand-written SPICE subcircuit in `design/` beneath its symbol.
-The CSP amplifier with C_F and the twin sinks is drawn (`layout/csp_core.py`), and every channel
-bench simulates that core from its extracted layout.
+![signal flow](doc/block_diagram.png)
+
+The diagram shows the signal flow from IN to TAC_OUT and is drawn by `doc/block_diagram.py`
+(`make block-diagram`). The channel's top level is the xschem schematic `xschem/channel.sch`
+(`make diagram` writes it to `doc/channel.png`), and each block is a hand-written SPICE
+subcircuit in `design/` beneath its symbol. The CSP amplifier with C_F and the twin sinks is
+drawn (`layout/csp_core.py`), and every channel bench simulates that core from its extracted
+layout.
 
 ## 1. Results
 
 The figures below come from the `signoff run signoff/heiboost.toml` inside one `.ci/run` on a
-clean clone of this revision, at the
-four locked corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold
-(3.6 V, -20 C). Every block is simulated from its schematic except the CSP core, which is
-simulated from its extracted layout (capacitance only). The ENC is an estimate from .noise.
-Rows not met stand in `signoff/pending`.
+clean clone of revision 93ff817, at the four locked corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). Every block is simulated from its
+schematic except the CSP core, which is simulated from its extracted layout (capacitance only).
+Model figures come from the channel model fitted in the same run, and logic figures from
+Icarus and the stock OpenROAD flow. The ENC is an estimate from .noise. Every row with its limit
+is in section 4 of the datasheet, and rows not met stand in `signoff/pending`.
 
-### 1.1 Rows of the specification and of the design
+### 1.1 Rows of the specification
 
-The table gives each row with its limit, its figure at each corner and its state.
+The table gives each row of the specification with its limit, its figure at each corner and its
+state.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -40,38 +48,46 @@ The table gives each row with its limit, its figure at each corner and its state
 | TAC INL, 2 to 20 pC, five events (`linearity`) | 1 % FS | 0.015 % | 0.017 % | 0.019 % | 0.021 % | met |
 | Residual 0 to 0.56 pC, 3 pC event (`residual`) | 1 % | 0.023 % | 0.042 % | 0.011 % | 0.120 % | met |
 | Dead time after 20 pC (`deadtime`) | 15 us (stretch 8 us) | 8.89 us | 9.13 us | 8.97 us | 8.62 us | met, stretch missed |
-| Reset landing, 1 us after the reset | 25 mV | -4.8 mV | -7.9 mV | -14.2 mV | -0.9 mV | met |
-| Landing and dead time, 10 mismatch samples at tt | 25 mV, 15 us | -13.4 to +1.2 mV, 8.66 to 9.43 us | | | | met |
 | Gain spread, 30 mismatch samples (`gain`) | sigma/mean 0.5 % | 0.195 % | | | | met |
 | ENC, 4 pF, CR-(RC)^4, 1 us (`noise`) | 250 e (stretch 150 e) | 122 e | 138 e | 119 e | 114 e | met, stretch met |
 | Static power (`power`) | 2.0 mW at tt | 1.53 mW | | | | met |
-| CSP loop phase margin (`csp_loop`) | 45 deg | 68.1 | 67.5 | 66.8 | 68.8 | met |
-| TAC loop phase margin, worst mode (`tac_loop`) | 45 deg | 67.1 | 68.5 | 70.4 | 65.1 | met |
+| Model against transistors, TAC at 10 pC (`model`) | 1 % | 0.020 % | 0.068 % | 0.055 % | 0.057 % | met |
+| Sequencer testbench, failed checks (`seq_bench`, 105 checks) | 0 | 0 | | | | met |
+| Sequencer outputs unknown after reset (`seq_reset`) | 0 | 0 | | | | met |
+| Sequencer flow: routing violations, setup and hold slack (`seq_flow`) | 0, 0 ns, 0 ns | 0, 38.68 ns, 0.132 ns | | | | met |
+
+### 1.2 Rows of the design
+
+The rows below are the project's own. The full list is in the datasheet.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|
+| CSP and TAC loop phase margin (`csp_loop`, `tac_loop`) | 45 deg | 68.1, 67.1 | 67.5, 68.5 | 66.8, 70.4 | 68.8, 65.1 | met |
 | CSP trip (`csp_range`) | 1.2 to 1.6 pC | 1.405 pC | 1.498 pC | 1.525 pC | 1.302 pC | met |
-| CSP step of 1.2 pC against 4 x 0.3 pC | 1 % | 0.07 % | 0.02 % | 0.08 % | 0.09 % | met |
-| Power-on one-shot (`startup`) | 20 to 50 us | 28.5 us | 31.5 us | 27.2 us | 25.0 us | met |
-| Idle from 0 V, then 10 pC at 100 us | idle, 0.85 to 1.15 V | 0.999 V | 0.920 V | 0.934 V | 1.089 V | met |
-| Transfer, flat top and TAC reset window | 0.5 to 2 us, 2 us, 0.5 us | 0.79, 3.03, 0.72 us | 0.87, 3.36, 0.79 us | 0.73, 2.80, 0.66 us | 0.69, 2.64, 0.63 us | met |
-| TAC_RST edges in one sequence | exactly 2 | 2 | 2 | 2 | 2 | met |
-| TAC headroom at 20 pC, summing node on its flat top (`tac_range`) | 0.3 V, 5 mV | 1.01 V, 1.7 mV | 0.88 V, 2.0 mV | 0.90 V, 1.4 mV | 1.09 V, 1.6 mV | met |
-| TAC reset level 0.5 us into a reset | 2 mV | 0.87 mV | 0.17 mV | 0.69 mV | 0.19 mV | met |
-| Baseline X after a 0.56 V fall, 150 us (`baseline_step`) | 5 mV | < 0.001 mV | < 0.001 mV | < 0.001 mV | < 0.001 mV | met |
-| Baseline hold error, kick when S_H closes | 5 mV, 2 mV | 2.0, 0.85 mV | 1.9, 0.50 mV | 1.9, 0.53 mV | 2.3, 1.27 mV | met |
-| Charge lost from IN at 2 / 10 / 20 pC (`csp_lost`) | 10 fC | 0.6 / 1.8 / 2.4 | 0.3 / 0.6 / 0.2 | 0.8 / 0.5 / 2.2 | 0.1 / 2.1 / 1.4 | met |
+| Reset landing, 1 us after the reset (`deadtime`) | 25 mV | -4.8 mV | -7.9 mV | -14.2 mV | -0.9 mV | met |
+| Landing and dead time, 10 mismatch samples at tt | 25 mV, 15 us | -13.4 to +1.2 mV, 8.66 to 9.43 us | | | | met |
+| Power-on one-shot, then 10 pC at 100 us (`startup`) | 20 to 50 us, 0.85 to 1.15 V | 28.5 us, 0.999 V | 31.5 us, 0.920 V | 27.2 us, 0.934 V | 25.0 us, 1.089 V | met |
+| Transfer, flat top and TAC reset window (`channel`) | 0.5 to 2 us, 2 us, 0.5 us | 0.79, 3.03, 0.72 us | 0.87, 3.36, 0.79 us | 0.73, 2.80, 0.66 us | 0.69, 2.64, 0.63 us | met |
+| Charge lost from IN at 20 pC (`csp_lost`) | 10 fC | 2.4 fC | 0.2 fC | 2.2 fC | 1.4 fC | met |
 | IN at 40 pC (`overrange`) | 4 V | 5.17 V | 5.21 V | 5.26 V | 5.10 V | open |
-| PILEUP through the 40 pC and pile-up flat tops | high | yes | yes | yes | yes | met |
-| PILEUP low for the clean event 5 us after a pile-up | low | yes | yes | yes | yes | met |
-| Channel back in idle after overrange | idle | yes | yes | yes | yes | met |
-| 3 pC event 20 us after 0.56 pC: within 1 % or flagged | flagged or 1 % | flagged (2.8 % off) | flagged | flagged | flagged | met |
-| Model agreement, sequencer bench, reset test and flow | | | | | | not built |
+| Model gain, INL, residual change (`model`) | 0.085 to 0.115 V/pC, 1 %, 1 % | 0.0999, 0.013 %, 0.062 % | 0.0909, 0.008 %, 0.48 % | 0.0909, 0.014 %, 0.60 % | 0.1110, 0.019 %, 0.48 % | met |
+| Self-test: PASS in window, FAIL out of window (`selftest`) | both | yes | yes | yes | yes | met |
+| TEST rise, return to 10 mV, hold (`test_driver`) | 10 ns, 35 ms, 1 kohm | 4.1 ns, 17.1 ms, 153 ohm | 6.1 ns, 16.1 ms, 218 ohm | 5.1 ns, 15.6 ms, 143 ohm | 2.9 ns, 18.3 ms, 111 ohm | met |
+| CSP_OUT and slope over the first 2 ms of the return (`test_return`) | 200 mV, 0.33 V/ms | 81 mV, 0.26 V/ms | 108 mV, 0.23 V/ms | 59 mV, 0.23 V/ms | 62 mV, 0.30 V/ms | met |
 
 IN above 4 V at 40 pC needs a clamp that is steeper than a MOS device allows; after three
-recorded attempts in `doc/notes/attempts/` the row stays open with the built figure.
+recorded attempts in `doc/notes/attempts/` the row stays open with the built figure. The
+model's residual change is larger than the transistors' at the ss and ff corners, because its
+baseline coefficient, fitted from one reset that starts 0.3 V below V_Q, differs from its
+charge coefficient times C_F by about 2.5 % there; the cause was not found (datasheet,
+section 8).
 
-### 1.2 Noise budget
+### 1.3 Noise budget
 
 The ENC splits over the device groups as below, from the `noise` bench of the same run, in
-electrons rms. Groups add in quadrature.
+electrons rms. Groups add in quadrature. The bench holds TEST through 50 ohm; the TEST driver
+holds it through 110 to 220 ohm, whose thermal noise would add about 5 to 7 e by the same
+scaling (an estimate, not simulated).
 
 | Group | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -91,7 +107,7 @@ electrons rms. Groups add in quadrature.
 The feedback network is above its 35 e budget. Its PMOS resistor is a distributed RC line,
 and a longer channel raises its resistance but adds the kit model's induced gate noise.
 
-### 1.3 The drawn core
+### 1.4 The drawn core
 
 The core holds the amplifier, C_F and the twin sinks in 250 um by 254 um. The sinks are a
 3 x 4 common-centroid array (pattern IRTI / RTTR / ITRI) inside a ring of dummies, and the
@@ -108,30 +124,31 @@ point with the 60 separate fingers on VREF_IN. The four units of each sink there
 one mismatch draw for their total area, which has the same spread in threshold as four
 independent units.
 
-### 1.4 Run time
+### 1.5 Run time
 
-The whole CI run, `.ci/run` on a clean clone with both configurations and the planted faults,
-took 60.9, 57.8 and 58.6 core-minutes in three runs of this revision (user and system CPU
-time of the process and its children, `/usr/bin/time`, on an otherwise idle 8-core machine;
-8.4 to 8.8 minutes of wall time). The budget is 60 core-minutes, which the first run exceeded,
-so this
-stays an open item in `signoff/pending` after three recorded attempts
-(`doc/notes/attempts/ci_budget-*.md`). By the times of the run folders, in the first run, the
-gain bench's 30 samples took 20.5 core-minutes, residual 8.4, linearity 8.3, overrange 6.3,
-deadtime with its 10 samples 5.7 and startup 3.7; `signoff/csp_core.toml`, the operating-point
-guesses, the tests and the builds took about one core-minute together. Earlier revisions of
-this design took 91 to 112 core-minutes; the channel benches now start from operating-point
-guesses (`make nodeset`), and the comparator holds 44 rhigh units instead of 242. Looser
-simulator tolerances (reltol 3e-4 or 1e-3) would save a further quarter, but they stopped the
-channel run at tt with "timestep too small" at the release of the reset, where one coarse step
-takes RST, SAT, XFER and the TAC reset latch through their edges together; the runs keep gear
-integration, reltol 1e-4 and trtol 1.
+The whole CI run, `.ci/run` on a clean clone of revision 93ff817 with both configurations and
+the four planted faults, took 104.6 core-minutes (user and system CPU time of the process and
+its children, `/usr/bin/time`, on an otherwise idle 8-core machine; 17.7 minutes of wall time).
+The budget is 60 core-minutes, so it stays an open item in `signoff/pending`. The three recorded
+attempts (`doc/notes/attempts/ci_budget-*.md`) brought the run of the second stage from 91 to 112
+core-minutes down to 58 to 61. This stage adds the model bench (about 10 core-minutes at four
+corners, and as much again for the planted fault that reruns it), the self-test run and the
+return of TEST (about 9 together) and the sequencer's flow and testbench (about 3). By the wall
+times of the run folders under the full load of the run, the gain bench's 30 samples took 24
+minutes, linearity 10, the model 10, residual 9, overrange 8 and deadtime 7.
+
+Note that a deck's `.tran` print step also sets its largest time step in ngspice when no other
+is given, so the channel benches step at 20 to 200 ns even where nothing moves. The return bench
+(`benches/test_return.sp`) steps at up to 1 us and covers 2 ms in about a minute and a half.
+Longer steps in the other benches were not tried in this revision.
 
 The crossing runs (`make crossings`, outside CI) are recorded in `doc/crossings.rst`.
 
 The waveforms below are one 10 pC event at tt on the schematic. `make demo` writes them to
-`build/demo/demo.png`, and `doc/demo_10pc.png` is a copy of that plot from this revision. The
-TAC reads 1.0016 V above its reset level.
+`build/demo/demo.png`, and `doc/demo_10pc.png` is a copy of that plot from revision 93ff817. The
+deck reads 1.0016 V above the reset level, and flat-top averaging (`python/heiboost/flattop.py`)
+1.0026 V, because it takes the reset level as the mean of the 0.25 us before SAT rises and the
+deck takes it where the sinks turn on.
 
 ![10 pC event](doc/demo_10pc.png)
 
@@ -148,6 +165,10 @@ The channel contains the blocks below, one file each.
 | TAC | `design/tac.spice` | two-stage Miller integrator, C_TAC = 10 pF, reset to a 0.3 V offset |
 | ctrl | `design/ctrl.spice` | phase logic in 3.3 V transistors, TAC reset latch, timers on cap_cmim, PILEUP latch, power-on one-shot |
 | bias | `design/bias.spice` | block currents and references from IBIAS = 10 uA, VREF_IN filtered over about 35 ms and bypassed during power-on |
+| SAT level shifter | `design/shift_down.spice` | thick-oxide inverter on VDDD, then a thin-oxide inverter |
+| TEST_DRV level shifter | `design/shift_up.spice` | cross-coupled latch with thick-oxide pull-downs driven from VDDD, output inverter |
+| TEST driver | `design/test_driver.spice` | PMOS step, return ramp from 1 uA / 4096 in equal-unit mirrors, end-of-ramp detector and 110 to 220 ohm hold |
+| self-test sequencer | `rtl/seq.sv` | SystemVerilog at VDDD with a 20 MHz clock: step, count, window, 2^20-cycle wait |
 
 ## 3. Use
 
@@ -158,14 +179,19 @@ KLayout, Magic, netgen and Python 3:
     make check      # builds the netlist and the layout, runs the Python tests, then signoff run on every configuration
 
 Both install the pinned Python packages of `requirements.txt` first. `bash .ci/run` installs
-make and patch if they are missing and then runs `make check`. `make layout` builds the core's
+make, patch and Icarus Verilog if they are missing and then runs `make check`; the sequencer's
+flow uses OpenROAD-flow-scripts from `$FLOW_HOME`. Outside CI, `make records` fits the channel
+model at the four corners (`make model-fit`) and writes the fine linearity sweep, the spectra
+and the main curves into `doc/` (also one at a time: `make linearity-fine`, `make spectra`,
+`make curves`), `make flow` takes the sequencer through the stock flow into `build/flow/`, and
+`make characteristics` writes the datasheet's table from the last signoff run. `make layout` builds the core's
 GDS and its extracted netlist in `build/layout/`, `make nodeset` writes the operating-point
 guesses that the channel benches start from (`build/nodeset.spice`, generated by
 `python/heiboost/nodeset.py` from the fixture's own operating point at tt, ss_hot and
 ff_cold), and `make crossings` runs the block benches at the crossings of the ranges.
 
-During a 20 pC event IN rises to about 3.45 V, above VDD at the 3.0 V corners. The input pad
-must therefore have no diode to VDD, or one to a higher rail.
+During a 20 pC event IN rises to about 3.45 V, above VDD at the 3.0 V corners, and to about
+5.2 V at 40 pC. The datasheet, section 3, gives the protection the input pad needs.
 
 The project needs `signoff`, the sign-off command of this workplace, which is installed on the
 machine and is not part of the project. Only a last line of SIGNOFF PASS is signed off. A run
@@ -181,9 +207,11 @@ The folders hold the following.
 | `design/` | one SPICE subcircuit a block, sizes explained beside the devices |
 | `layout/` | the KLayout script of the drawn core, the finger merge of its extraction and the picture script |
 | `xschem/` | block symbols (generated by `make_symbols.py`), the channel schematic and its xschemrc |
-| `benches/` | plain ngspice decks of the sign-off benches, and the demo deck |
-| `python/heiboost/` | ENC integration of the noise bench, raw-file reader, operating-point guesses, demo |
-| `tests/` | pytest tests of the Python code, and planted faults in `tests/faults/` |
+| `rtl/`, `tb/` | the self-test sequencer, its testbench and reset test, the behavioural channel and the co-simulation wrapper |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and the script that runs it |
+| `benches/` | plain ngspice decks of the sign-off benches, the model's block benches, the logic benches' scripts and the demo deck |
+| `python/heiboost/` | the channel model and its bench, flat-top averaging, ENC integration, raw-file reader, operating-point guesses, records, demo |
+| `tests/` | pytest tests of the Python code, own inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | `heiboost.toml`, `csp_core.toml`, the locked `heiboost.limits.toml`, and `pending` |
 | `crossings/` | the configuration of the crossing runs |
-| `doc/` | the design review record, the crossing record, the plots and `notes/` on each design failure |
+| `doc/` | the datasheet and its generated table, the design review record, the crossing record, the model's records, the plots with their scripts, and `notes/` on each design failure |
