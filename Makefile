@@ -135,12 +135,17 @@ flow:
 # ----------------------------------------------------------------------------
 # The model bench fits the model at each corner from its block benches and
 # checks it against the transistor channel; the records then use the fits.
+# The four corners run side by side, one ngspice thread each.
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 
 model-fit: deps netlist layout nodeset
-	for corner in $(MODEL_CORNERS); do \
-	    $(SIGNOFF) sim signoff/heiboost.toml model --corner $$corner --out build/model/$$corner || exit 1; \
-	done
+	mkdir -p build/model
+	pids=""; for corner in $(MODEL_CORNERS); do \
+	    $(SIGNOFF) sim signoff/heiboost.toml model --corner $$corner --out build/model/$$corner \
+	        > build/model/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/model/*.log; exit $$status
 
 linearity-fine: model-fit
 	env PYTHONPATH=python $(PYTHON) -m heiboost.records linearity build/model

@@ -37,8 +37,13 @@ REFERENCE_FWHM_PCT = (0.13, 0.43)
 
 
 def run_name(command):
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+    # the records rewrite files in doc/, so only changes elsewhere mark the tree dirty
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                               capture_output=True, text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    if changed:
+        revision += " with uncommitted changes"
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     return f"`{command}` at revision {revision} on {date}"
 
