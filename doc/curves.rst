@@ -1,7 +1,7 @@
 Main curves
 ===========
 
-This record was written by `make curves` at revision 37a2a32-dirty on 2026-12-22 (python/heiboost/records.py).
+This record was written by `make records` at revision 3c30449 on 2026-12-22 (python/heiboost/records.py).
 The ENC comes from .noise of the noise bench at tt (schematic blocks and extracted CSP core)
 with the detector capacitance changed, the reset width and the residual rejection from the
 channel model fitted at each corner, and the power-on waveform from the startup bench at tt.

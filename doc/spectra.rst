@@ -1,7 +1,7 @@
 Pulse-height spectra
 ====================
 
-This record was written by `make spectra` at revision 37a2a32-dirty on 2026-12-22 (python/heiboost/records.py).
+This record was written by `make records` at revision 3c30449 on 2026-12-22 (python/heiboost/records.py).
 The figures come from the channel model with its tt fit from the `model` bench (block benches
 of the schematic blocks and the extracted CSP core). Each line holds 1000 events (seed 20261222).
 Each event is a sampled TAC waveform whose flat top carries a draw of the noise that averaging
