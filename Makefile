@@ -119,6 +119,8 @@ check: netlist layout nodeset cosim test
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+	@echo "== open items (signoff/pending)"
+	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "none: signoff/pending is absent"; fi
 
 # Block benches at the crossings of the ranges, outside CI (record in doc/crossings.rst)
 crossings: deps netlist layout nodeset

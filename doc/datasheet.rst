@@ -241,7 +241,9 @@ not found.
 ``.ci/run`` on a clean clone of revision 93ff817 ran ``signoff run signoff/csp_core.toml``,
 which ended in SIGNOFF PASS (DRC, LVS, the extracted core's loop and the planted layout fault),
 and ``signoff run signoff/heiboost.toml``, which ended in SIGNOFF OPEN: 69 of its 70 rows were
-met, and the items below are open, each with its reason in ``signoff/pending``.
+met, and the items below are open, each with its reason in ``signoff/pending``. A clean-clone
+run of revision 4778b9d gave the same figures in every row, to the digits of section 4, and
+the same verdicts.
 
 ============================ ===============================================================================
 Item                         Reason
@@ -249,7 +251,8 @@ Item                         Reason
 ``overrange_in_max``         IN reaches 5.10 to 5.26 V at 40 pC against 4 V. After three recorded attempts a
                              MOS clamp on a follower node could not carry 2 to 4 mA within 0.3 to 0.6 V of
                              the in-range peak without raising the ENC from 122 to 166 e.
-``ci_budget``                the whole CI run took 104.6 core-minutes against 60 (README section 1.5)
+``ci_budget``                the whole CI run took 104.6 core-minutes (revision 93ff817) and 106.3
+                             (revision 4778b9d) against 60 (README section 1.5)
 ``crossing_csp_trip``        at the crossing ff, 3.0 V, 85 C the CSP trip is 1.16 pC against 1.2 pC
 ============================ ===============================================================================
 

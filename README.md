@@ -126,9 +126,10 @@ independent units.
 
 ### 1.5 Run time
 
-The whole CI run, `.ci/run` on a clean clone of revision 93ff817 with both configurations and
-the four planted faults, took 104.6 core-minutes (user and system CPU time of the process and
-its children, `/usr/bin/time`, on an otherwise idle 8-core machine; 17.7 minutes of wall time).
+The whole CI run, `.ci/run` on a clean clone of revision 4778b9d with both configurations and
+the four planted faults, took 106.3 core-minutes (user and system CPU time of the process and
+its children, `/usr/bin/time`, on an otherwise idle 8-core machine; 17.6 minutes of wall time).
+A clean-clone run of revision 93ff817 had taken 104.6 core-minutes and 17.7 minutes.
 The budget is 60 core-minutes, so it stays an open item in `signoff/pending`. The three recorded
 attempts (`doc/notes/attempts/ci_budget-*.md`) brought the run of the second stage from 91 to 112
 core-minutes down to 58 to 61. This stage adds the model bench (about 10 core-minutes at four
