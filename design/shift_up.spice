@@ -15,8 +15,8 @@ xmp1  XA    XB    VDD   VDD   sg13_hv_pmos w=0.5u l=1u    ; weak, long
 xmp2  XB    XA    VDD   VDD   sg13_hv_pmos w=0.5u l=1u    ; weak, long
 
 * output buffer
-xmn3  OUT   XA    VSS   VSS   sg13_hv_nmos w=1u   l=0.45u
-xmp3  OUT   XA    VDD   VDD   sg13_hv_pmos w=2u   l=0.4u
+xmn3  OUT   XA    VSS   VSS   sg13_hv_nmos w=1u   l=0.45u ; drives DRV of the TEST driver, a few fF of gates
+xmp3  OUT   XA    VDD   VDD   sg13_hv_pmos w=2u   l=0.4u  ; twice xmn3 for the hole mobility
 xmn4  XDUM  XB    VSS   VSS   sg13_hv_nmos w=1u   l=0.45u ; load matching xmn3
 xmp4  XDUM  XB    VDD   VDD   sg13_hv_pmos w=2u   l=0.4u  ; load matching xmp3
 

@@ -42,17 +42,17 @@ xmds  VDD   DRV   DET   VSS   sg13_hv_nmos w=1u   l=0.45u ; sets DET to VDD - VT
 * DET buffer, long channels against crowbar current on the slow edge
 xmb1  DETN  DET   VSS   VSS   sg13_hv_nmos w=0.5u l=1u
 xmb2  DETN  DET   VDD   VDD   sg13_hv_pmos w=1u   l=1u
-xmb3  DETB  DETN  VSS   VSS   sg13_hv_nmos w=1u   l=0.45u
-xmb4  DETB  DETN  VDD   VDD   sg13_hv_pmos w=2u   l=0.4u
+xmb3  DETB  DETN  VSS   VSS   sg13_hv_nmos w=1u   l=0.45u ; drives the NOR gates, a fast edge
+xmb4  DETB  DETN  VDD   VDD   sg13_hv_pmos w=2u   l=0.4u  ; twice xmb3 for the hole mobility
 
 * ----------------------------------------------------------------------------
 * Step drive
 * ----------------------------------------------------------------------------
-xmi1  DRVN  DRV   VSS   VSS   sg13_hv_nmos w=1u   l=0.45u
-xmi2  DRVN  DRV   VDD   VDD   sg13_hv_pmos w=2u   l=0.4u
+xmi1  DRVN  DRV   VSS   VSS   sg13_hv_nmos w=1u   l=0.45u ; taper 1, 2, 4 towards the 5 um pull-up gate
+xmi2  DRVN  DRV   VDD   VDD   sg13_hv_pmos w=2u   l=0.4u  ; twice the NMOS in each stage
 xmi3  DRVB  DRVN  VSS   VSS   sg13_hv_nmos w=2u   l=0.45u
 xmi4  DRVB  DRVN  VDD   VDD   sg13_hv_pmos w=4u   l=0.4u
-xmi5  PUG   DRVB  VSS   VSS   sg13_hv_nmos w=4u   l=0.45u
+xmi5  PUG   DRVB  VSS   VSS   sg13_hv_nmos w=4u   l=0.45u ; pulls PUG down fast: the step's edge
 xmi6  PUG   DRVB  VDD   VDD   sg13_hv_pmos w=4u   l=0.4u
 xmpu  TEST  PUG   VDD   VDD   sg13_hv_pmos w=5u   l=0.4u  ; 6 ns at ss, off leakage 100 pA at ff and 85 C
 
@@ -61,7 +61,7 @@ xmpu  TEST  PUG   VDD   VDD   sg13_hv_pmos w=5u   l=0.4u  ; 6 ns at ss, off leak
 * ----------------------------------------------------------------------------
 * HOLD = not (DRV or DETB). DRV reaches the NOR directly and the pull-up
 * through three inverters, so the hold opens before the pull-up closes.
-xmh1  HMID  DRV   VDD   VDD   sg13_hv_pmos w=4u   l=0.4u
+xmh1  HMID  DRV   VDD   VDD   sg13_hv_pmos w=4u   l=0.4u  ; two in series, so twice the inverter's PMOS
 xmh2  HOLD  DETB  HMID  VDD   sg13_hv_pmos w=4u   l=0.4u
 xmh3  HOLD  DRV   VSS   VSS   sg13_hv_nmos w=2u   l=0.45u
 xmh4  HOLD  DETB  VSS   VSS   sg13_hv_nmos w=1u   l=0.45u
