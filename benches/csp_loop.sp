@@ -10,11 +10,11 @@ vdd    vdd    0      {vdd}
 ibias  vdd    ibias  10u
 rbias  vdd    ibias  1g
 xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_bias vref_tac vtac_low vq_rep vb_lpf vsw_fb vb_fb 0 vdd 0 bias
-xcsp  in in csp_out sum rst clamp 0 vplus vsw_fb vb_fb ib_csp vdd 0 csp
+xcsp  in in csp_out sum rst clamp 0 vplus vsw_fb vb_fb ib_csp vdd 0 0 csp
 vtest  vplus  vref_bias dc 0 ac 1
 
 * the loads of the channel on CSP_OUT
-xcmp   csp_out vq_rep sat ib_cmp vdd 0 comparator
+xcmp   csp_out vq_rep sat ib_cmp vdd 0 0 comparator
 xbl    csp_out sum x hold xfer drift vb_lpf vdd 0 baseline
 vsum   sum    0      0.6
 vrst   rst    0      0

@@ -11,8 +11,8 @@ vdd    vdd    0      {vdd}
 ibias  vdd    ibias  10u
 rbias  vdd    ibias  1g
 xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_in vref_tac vtac_low vq_rep vb_lpf vsw_fb vb_fb 0 vdd 0 bias
-xcsp  in sink_in csp_out sum sat clamp 0 vref_in vsw_fb vb_fb ib_csp vdd 0 csp
-xcmp   csp_out vq_rep sat ib_cmp vdd 0 comparator
+xcsp  in sink_in csp_out sum sat clamp 0 vref_in vsw_fb vb_fb ib_csp vdd 0 0 csp
+xcmp   csp_out vq_rep sat ib_cmp vdd 0 0 comparator
 vsum   sum    0      0.6
 rtacib ib_tac vdd    1
 rctlib ib_ctl vdd    1

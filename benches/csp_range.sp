@@ -16,8 +16,8 @@ vdd    vdd    0      {vdd}
 ibiasa vdd    ibiasa 10u
 rbiasa vdd    ibiasa 1g
 xbiasa ibiasa ib_cspa ib_cmpa ib_taca ib_ctla vref_ina vref_taca vtac_lowa vq_repa vb_lpfa vsw_fba vb_fba 0 vdd 0 bias
-xcspa  ina ina outa 0 sata clampa 0 vref_ina vsw_fba vb_fba ib_cspa vdd 0 csp
-xcmpa  outa   vq_repa sata ib_cmpa vdd 0 comparator
+xcspa  ina ina outa 0 sata clampa 0 vref_ina vsw_fba vb_fba ib_cspa vdd 0 0 csp
+xcmpa  outa   vq_repa sata ib_cmpa vdd 0 0 comparator
 rtacia ib_taca vdd   1
 rctlia ib_ctla vdd   1
 couta  outa   0      2p
@@ -33,8 +33,8 @@ ideta  0      deta   pwl(0 0 2u 0 2.01u 0.1u)
 ibiasb vdd    ibiasb 10u
 rbiasb vdd    ibiasb 1g
 xbiasb ibiasb ib_cspb ib_cmpb ib_tacb ib_ctlb vref_inb vref_tacb vtac_lowb vq_repb vb_lpfb vsw_fbb vb_fbb 0 vdd 0 bias
-xcspb  inb inb outb 0 satb clampb 0 vref_inb vsw_fbb vb_fbb ib_cspb vdd 0 csp
-xcmpb  outb   vq_repb satb ib_cmpb vdd 0 comparator
+xcspb  inb inb outb 0 satb clampb 0 vref_inb vsw_fbb vb_fbb ib_cspb vdd 0 0 csp
+xcmpb  outb   vq_repb satb ib_cmpb vdd 0 0 comparator
 rtacib ib_tacb vdd   1
 rctlib ib_ctlb vdd   1
 coutb  outb   0      2p
@@ -50,8 +50,8 @@ idetb  0      detb   pulse(0 {1.2p/10n} 2u 1n 1n 9n 1)
 ibiasc vdd    ibiasc 10u
 rbiasc vdd    ibiasc 1g
 xbiasc ibiasc ib_cspc ib_cmpc ib_tacc ib_ctlc vref_inc vref_tacc vtac_lowc vq_repc vb_lpfc vsw_fbc vb_fbc 0 vdd 0 bias
-xcspc  inc inc outc 0 satc clampc 0 vref_inc vsw_fbc vb_fbc ib_cspc vdd 0 csp
-xcmpc  outc   vq_repc satc ib_cmpc vdd 0 comparator
+xcspc  inc inc outc 0 satc clampc 0 vref_inc vsw_fbc vb_fbc ib_cspc vdd 0 0 csp
+xcmpc  outc   vq_repc satc ib_cmpc vdd 0 0 comparator
 rtacic ib_tacc vdd   1
 rctlic ib_ctlc vdd   1
 coutc  outc   0      2p
@@ -67,7 +67,7 @@ idetc  0      detc   pulse(0 {0.3p/10n} 2u 1n 1n 9n 4u)
 ibiasd vdd    ibiasd 10u
 rbiasd vdd    ibiasd 1g
 xbiasd ibiasd ib_cspd ib_cmpd ib_tacd ib_ctld vref_ind vref_tacd vtac_lowd vq_repd vb_lpfd vsw_fbd vb_fbd 0 vdd 0 bias
-xcspd  ind ind outd 0 0 clampd 0 vref_ind vsw_fbd vb_fbd ib_cspd vdd 0 csp
+xcspd  ind ind outd 0 0 clampd 0 vref_ind vsw_fbd vb_fbd ib_cspd vdd 0 0 csp
 rtacid ib_tacd vdd   1
 rctlid ib_ctld vdd   1
 rcmpid ib_cmpd vdd   1

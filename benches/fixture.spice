@@ -9,9 +9,11 @@
 vdd    vdd    0      {vdd}
 ibias  vdd    ibias  10u
 rbias  vdd    ibias  1g
+cibias ibias  0      2p
+vfast  fast   0      0
 
 * channel
-xchan  in test csp_out tac_out sat ft_valid pileup ibias vdd 0 channel
+xchan  in test csp_out tac_out sat ft_valid pileup ibias vdd 0 fast channel
 
 * detector, 4 pF behind 50 ohm
 cdet   det    0      4p

@@ -16,7 +16,7 @@ rcmpib ib_cmp vdd    1
 
 * sinks on, input sink drain swept
 .param v_sink=0.7
-xcsp   in    sink   csp_out tacsink rst clamp 0 vref_in vsw_fb vb_fb ib_csp vdd 0 csp
+xcsp   in    sink   csp_out tacsink rst clamp 0 vref_in vsw_fb vb_fb ib_csp vdd 0 0 csp
 ein    in    0      vref_in 0 1
 vsink  sink   0      dc {v_sink} ac 1
 esum   sumx   0      vref_tac 0 1
@@ -40,7 +40,7 @@ rbias2 vdd    ibias2 1g
 rbias2c ib_cmp2 vdd  1
 rbias2t ib_tac2 vdd  1
 rbias2l ib_ctl2 vdd  1
-xcsp2  in2   in2    out2   tac2   0   clamp2 0 vref_in2 vsw_fb2 vb_fb2 ib_csp2 vdd 0 csp
+xcsp2  in2   in2    out2   tac2   0   clamp2 0 vref_in2 vsw_fb2 vb_fb2 ib_csp2 vdd 0 0 csp
 vhigh  high   0      2.0
 rhold  high   in2    10meg
 iac    0      in2    dc 0 ac 1

@@ -15,8 +15,8 @@ vdd    vdd    0      {vdd}
 ibias  vdd    ibias  10u
 rbias  vdd    ibias  1g
 xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_in vref_tac vtac_low vq_rep vb_lpf vsw_fb vb_fb 0 vdd 0 bias
-xcsp  in in csp_out sum rst clamp 0 vref_in vsw_fb vb_fb ib_csp vdd 0 csp
-xcmp   csp_out vq_rep sat ib_cmp vdd 0 comparator
+xcsp  in in csp_out sum rst clamp 0 vref_in vsw_fb vb_fb ib_csp vdd 0 0 csp
+xcmp   csp_out vq_rep sat ib_cmp vdd 0 0 comparator
 xbl    csp_out sum x hold xfer drift vb_lpf vdd 0 baseline
 xtac   sum tac_out tac_rst vref_tac vtac_low ib_tac vdd 0 tac
 xctest in     test   cap_cmim w=25.8u l=25.8u

@@ -9,7 +9,8 @@ vdd    vdd    0      pwl(0 0 10u {vdd})
 ibias  vdd    ibias  10u
 rbias  vdd    ibias  1g
 
-xchan  in test csp_out tac_out sat ft_valid pileup ibias vdd 0 channel
+vfast  fast   0      0
+xchan  in test csp_out tac_out sat ft_valid pileup ibias vdd 0 fast channel
 
 * detector, TEST held by its driver, loads
 cdet   det    0      4p

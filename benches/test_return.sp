@@ -19,7 +19,8 @@ iref   vdd    iref   1u
 rref   vdd    iref   1g
 
 * channel, detector idle, loads
-xchan  in test csp_out tac_out sat ft_valid pileup ibias vdd 0 channel
+vfast  fast   0      0
+xchan  in test csp_out tac_out sat ft_valid pileup ibias vdd 0 fast channel
 cdet   det    0      4p
 rdet   det    in     50
 cout   csp_out 0     2p

@@ -6,7 +6,7 @@
 * Comparator
 * ============================================================================
 
-.subckt comparator OUT VQ_REP SAT IB_CMP VDD VSS
+.subckt comparator OUT VQ_REP SAT IB_CMP VDD VSS FAST
 
 * ----------------------------------------------------------------------------
 * Bias, 2 uA units

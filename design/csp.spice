@@ -2,7 +2,7 @@
 * csp.spice  CSP with its feedback network, clamp and sink bias
 * ============================================================================
 
-.subckt csp IN SINK_IN OUT ISINK_TAC RST CLAMP PON VREF_IN VSW_FB VB_FB IB_CSP VDD VSS
+.subckt csp IN SINK_IN OUT ISINK_TAC RST CLAMP PON VREF_IN VSW_FB VB_FB IB_CSP VDD VSS FAST
 
 * ----------------------------------------------------------------------------
 * Drawn core and sink bias

@@ -77,7 +77,7 @@ xmn3 nbot y  vdd  vss sg13_hv_nmos w=0.6u l=0.45u   ; feedback sets the lower tr
 * Phase logic
 * ============================================================================
 
-.subckt ctrl SAT CLAMP DRIFT RST HOLD XFER TAC_RST FT_VALID PILEUP PON IB_CTL VDD VSS
+.subckt ctrl SAT CLAMP DRIFT RST HOLD XFER TAC_RST FT_VALID PILEUP PON IB_CTL VDD VSS FAST
 
 * bias reference and timer sources
 * Each timer source is steered, never switched off, so the mirror stays in

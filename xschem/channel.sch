@@ -18,6 +18,7 @@ C {iopin.sym} -550 -120 0 1 {name=p7 lab=PILEUP}
 C {iopin.sym} -400 -180 0 1 {name=p8 lab=IBIAS}
 C {iopin.sym} -400 -150 0 1 {name=p9 lab=VDD}
 C {iopin.sym} -400 -120 0 1 {name=p10 lab=VSS}
+C {iopin.sym} -400 -90 0 1 {name=p11 lab=FAST}
 C {sg13g2_pr/cap_cmim.sym} -200 -150 0 0 {name=C_TEST
 model=cap_cmim
 w=25.8e-6
@@ -51,6 +52,7 @@ C {lab_pin.sym} -120 100 0 0 {name=l120 sig_type=std_logic lab=VREF_IN}
 C {lab_pin.sym} -120 120 0 0 {name=l121 sig_type=std_logic lab=VSW_FB}
 C {lab_pin.sym} -120 140 0 0 {name=l122 sig_type=std_logic lab=VB_FB}
 C {lab_pin.sym} -120 160 0 0 {name=l123 sig_type=std_logic lab=IB_CSP}
+C {lab_pin.sym} -120 180 0 0 {name=l137 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 120 20 0 1 {name=l21 sig_type=std_logic lab=CSP_OUT}
 C {lab_pin.sym} 120 40 0 1 {name=l22 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 120 60 0 1 {name=l23 sig_type=std_logic lab=CLAMP}
@@ -60,6 +62,7 @@ C {comparator.sym} 0 300 0 0 {name=xcmp}
 C {lab_pin.sym} -120 320 0 0 {name=l26 sig_type=std_logic lab=CSP_OUT}
 C {lab_pin.sym} -120 340 0 0 {name=l27 sig_type=std_logic lab=VQ_REP}
 C {lab_pin.sym} -120 360 0 0 {name=l28 sig_type=std_logic lab=IB_CMP}
+C {lab_pin.sym} -120 380 0 0 {name=l138 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 120 320 0 1 {name=l29 sig_type=std_logic lab=SAT}
 C {lab_pin.sym} 120 340 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 360 0 1 {name=l31 sig_type=std_logic lab=VSS}
@@ -78,6 +81,7 @@ C {lab_pin.sym} 380 320 0 0 {name=l124 sig_type=std_logic lab=SAT}
 C {lab_pin.sym} 380 340 0 0 {name=l125 sig_type=std_logic lab=CLAMP}
 C {lab_pin.sym} 380 360 0 0 {name=l126 sig_type=std_logic lab=DRIFT}
 C {lab_pin.sym} 380 380 0 0 {name=l127 sig_type=std_logic lab=IB_CTL}
+C {lab_pin.sym} 380 400 0 0 {name=l139 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 620 320 0 1 {name=l128 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 620 340 0 1 {name=l129 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 620 360 0 1 {name=l130 sig_type=std_logic lab=XFER}

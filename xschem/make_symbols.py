@@ -19,11 +19,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # block: (files beneath the symbol, ports drawn on the left)
 BLOCKS = {
-    "csp":        (["csp_core", "csp"], {"IN", "SINK_IN", "RST", "PON", "VREF_IN", "VSW_FB", "VB_FB", "IB_CSP"}),
-    "comparator": (["comparator"], {"OUT", "VQ_REP", "IB_CMP"}),
+    "csp":        (["csp_core", "csp"], {"IN", "SINK_IN", "RST", "PON", "VREF_IN", "VSW_FB", "VB_FB", "IB_CSP", "FAST"}),
+    "comparator": (["comparator"], {"OUT", "VQ_REP", "IB_CMP", "FAST"}),
     "baseline":   (["baseline"], {"OUT", "HOLD", "XFER", "VB_LPF"}),
     "tac":        (["tac"], {"SUM", "TAC_RST", "VREF_TAC", "VTAC_LOW", "IB_TAC"}),
-    "ctrl":       (["ctrl"], {"SAT", "CLAMP", "DRIFT", "IB_CTL"}),
+    "ctrl":       (["ctrl"], {"SAT", "CLAMP", "DRIFT", "IB_CTL", "FAST"}),
     "bias":       (["bias"], {"IBIAS", "PON"}),
 }
 

@@ -7,7 +7,7 @@ build/nodeset.spice serves the channel benches (benches/fixture.spice includes
 it). From a zero guess ngspice needs about 2,000 Newton iterations of gmin
 stepping for the channel's operating point (10 to 15 s of CPU a run); from the
 operating point of the same corner it needs about 200. The fixture's operating
-point is run once at tt, ss_hot and ff_cold (the corners' models, supply and
+point is run once at tt, then ff_cold and ss_hot from the tt guesses (the corners' models, supply and
 temperature from signoff/heiboost.limits.toml, the simulator options from
 signoff/heiboost.toml, the CSP core from its extraction) and every node voltage
 is written as a .nodeset, chosen by the supply: 3.6 V takes the ff_cold set,
@@ -40,6 +40,7 @@ EXTRACTED = ROOT / "build" / "layout" / "csp_core.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 # (corner, condition on the supply) in the order of the .if chain
 CHAIN = [("ff_cold", "vdd > 3.45"), ("tt", "vdd > 3.15"), ("ss_hot", None)]
+FIRST_TO_SOLVE = ["tt", "ff_cold", "ss_hot"]
 
 
 def corners():
@@ -77,6 +78,12 @@ def held_nodes(deck=FIXTURE):
     return set(re.findall(r"(v\([^)]+\))\s*=", " ".join(lines)))
 
 
+def pad_library():
+    """The kit's IO cells, which hold the analog pad on IN."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return root / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+
+
 def read_raw(path):
     """First point of an ASCII raw file: {vector name: value}."""
     lines = path.read_text().split("\n")
@@ -107,6 +114,7 @@ def operating_point(name, corner, kit, init, circuit):
     deck = "\n".join([f"* operating point for the guesses, {name}",
                       header(corner, kit),
                       f".include {EXTRACTED}",
+                      f".include {pad_library()}",
                       circuit,
                       ".control", "set filetype=ascii", "save all", "tran 1n 2n",
                       f"write {raw} all", ".endc", ".end", ""])
@@ -150,13 +158,19 @@ def main():
     out = banner("nodeset.spice", "Operating-point guesses for the channel benches")
     out.append("* Node voltages of the fixture's own operating point, chosen by the supply.")
     held = held_nodes(FIXTURE)
+    found = {}
+    for name in FIRST_TO_SOLVE:
+        found[name] = guesses(operating_point(name, table[name], kit, init, f".include {FIXTURE}"),
+                              held)
+        print(f"nodeset: {len(found[name])} node voltages of the fixture at {name}")
+        if name == "tt":
+            # The pad's diodes stop ff_cold from a zero guess: start the other corners from tt.
+            OUTPUT.write_text("\n".join(["* guesses of tt while the other corners run"] +
+                                         found[name] + [""]))
     for index, (name, condition) in enumerate(CHAIN):
-        point = operating_point(name, table[name], kit, init, f".include {FIXTURE}")
         keyword = ".if" if index == 0 else (".elseif" if condition else ".else")
         out.append(f"{keyword} ({condition})" if condition else keyword)
-        lines = guesses(point, held)
-        out += lines
-        print(f"nodeset: {len(lines)} node voltages of the fixture at {name}")
+        out += found[name]
     out += [".endif", ""]
 
     # the deck leaves the blocks to the configuration's cells: take them from the netlist
