@@ -10,7 +10,11 @@ vdd    vdd    0      {vdd}
 ibias  vdd    ibias  10u
 rbias  vdd    ibias  1g
 cibias ibias  0      2p
-vfast  fast   0      0
+
+* FAST pin, low unless a bench drives fast_drive with a source of its own
+rfastd fast_drive 0    1meg
+rfast  fast_drive fast 1k
+cfast  fast   0      50f
 
 * channel
 xchan  in test csp_out tac_out sat ft_valid pileup ibias vdd 0 fast channel

@@ -1,6 +1,6 @@
-linearity: TAC amplitude over 2 to 20 pC
+linearity: TAC amplitude over 2 to 20 pC, in both modes
 * ============================================================================
-* linearity.sp  Five events of 2 to 20 pC, INL from a least-squares line
+* linearity.sp  Events of 2 to 20 pC, INL from a least-squares line
 * ============================================================================
 .include benches/fixture.spice
 
@@ -13,26 +13,45 @@ linearity: TAC amplitude over 2 to 20 pC
 .param t3={t2 + q2/rate + gap}
 .param t4={t3 + q3/rate + gap}
 .param t5={t4 + q4/rate + gap}
-.param tstop={t5 + q5/rate + gap}
 idet1  0 det pulse(0 {q1/10n} {t1} 1n 1n 9n 1)
 idet2  0 det pulse(0 {q2/10n} {t2} 1n 1n 9n 1)
 idet3  0 det pulse(0 {q3/10n} {t3} 1n 1n 9n 1)
 idet4  0 det pulse(0 {q4/10n} {t4} 1n 1n 9n 1)
 idet5  0 det pulse(0 {q5/10n} {t5} 1n 1n 9n 1)
 
+* FAST, switched while idle after the fifth flat top, then four events
+.param rate_fast=4.4u
+.param fq1=2p fq2=10p fq3=15p fq4=20p
+.param fast_at={t5 + q5/rate + gap - 1u}
+.param tf1={t5 + q5/rate + gap}
+.param tf2={tf1 + fq1/rate_fast + gap}
+.param tf3={tf2 + fq2/rate_fast + gap}
+.param tf4={tf3 + fq3/rate_fast + gap}
+.param tstop={tf4 + fq4/rate_fast + gap}
+vfast  fast_drive 0 pwl(0 0 {fast_at} 0 {fast_at + 20n} {vdd})
+idetf1 0 det pulse(0 {fq1/10n} {tf1} 1n 1n 9n 1)
+idetf2 0 det pulse(0 {fq2/10n} {tf2} 1n 1n 9n 1)
+idetf3 0 det pulse(0 {fq3/10n} {tf3} 1n 1n 9n 1)
+idetf4 0 det pulse(0 {fq4/10n} {tf4} 1n 1n 9n 1)
+
 .tran 50n {tstop}
 
 .csparam half={vdd/2}
 .csparam charge_first={first} charge_step={step}
+.csparam fast_q1={fq1} fast_q2={fq2} fast_q3={fq3} fast_q4={fq4}
 
 .control
 save v(tac_out) v(ft_valid) v(xchan.rst)
 run
 
-let charge = vector(5)
-let amplitude = vector(5)
+let charge = vector(9)
+let amplitude = vector(9)
+let charge[5] = fast_q1
+let charge[6] = fast_q2
+let charge[7] = fast_q3
+let charge[8] = fast_q4
 let k = 1
-while k <= 5
+while k <= 9
   meas tran level find v(tac_out) when v(xchan.rst)=half rise=$&k
   meas tran ft_rise when v(ft_valid)=half rise=$&k
   meas tran ft_fall when v(ft_valid)=half fall=$&k
@@ -40,20 +59,36 @@ while k <= 5
   let to = ft_rise + 0.75*(ft_fall - ft_rise)
   meas tran top avg v(tac_out) from=$&from to=$&to
   let amplitude[k-1] = top - level
-  let charge[k-1] = charge_first + (k - 1)*charge_step
+  if k <= 5
+    let charge[k-1] = charge_first + (k - 1)*charge_step
+  end
   let k = k + 1
 end
 
 * least-squares line, INL in percent of the 20 pC full scale
-let charge_mean = mean(charge)
-let amplitude_mean = mean(amplitude)
-let slope = mean((charge - charge_mean)*(amplitude - amplitude_mean))/mean((charge - charge_mean)^2)
-let deviation = amplitude - amplitude_mean - slope*(charge - charge_mean)
+let charge_default = charge[0,4]
+let amplitude_default = amplitude[0,4]
+let charge_mean = mean(charge_default)
+let amplitude_mean = mean(amplitude_default)
+let slope = mean((charge_default - charge_mean)*(amplitude_default - amplitude_mean))/mean((charge_default - charge_mean)^2)
+let deviation = amplitude_default - amplitude_mean - slope*(charge_default - charge_mean)
 let inl_pct = 100*vecmax(abs(deviation))/(slope*20e-12)
 let gain_v_per_pc = slope*1e-12
 let amplitude_20pc_v = amplitude[4]
 echo "inl_pct = $&inl_pct"
 echo "gain_v_per_pc = $&gain_v_per_pc"
 echo "amplitude_20pc_v = $&amplitude_20pc_v"
+
+* FAST
+let charge_fast = charge[5,8]
+let amplitude_fast = amplitude[5,8]
+let charge_mean = mean(charge_fast)
+let amplitude_mean = mean(amplitude_fast)
+let slope = mean((charge_fast - charge_mean)*(amplitude_fast - amplitude_mean))/mean((charge_fast - charge_mean)^2)
+let deviation = amplitude_fast - amplitude_mean - slope*(charge_fast - charge_mean)
+let inl_fast_pct = 100*vecmax(abs(deviation))/(slope*20e-12)
+let tac_10pc_fast_v = amplitude[6]
+echo "inl_fast_pct = $&inl_fast_pct"
+echo "tac_10pc_fast_v = $&tac_10pc_fast_v"
 .endc
 .end

@@ -30,43 +30,76 @@ xrz    BG    BZ    VSS    rhigh w=1u l=50u               ; 71 kohm nulling resis
 xcbc   BZ    VQB          cap_cmim w=26u l=26u           ; 1 pF Miller capacitor, 85 deg margin or more
 
 * ----------------------------------------------------------------------------
-* Release ladder, 33 units
+* Release ladder, 66 units
 * ----------------------------------------------------------------------------
-* About 1.4 Mohm and 1.3 uA at tt, 33 equal rhigh units (w=1u l=30u). The
-* release tap L01 is one unit, 3.0 % of the replica, under VQB.
-xr01   VQB   L01   VSS    rhigh w=1u l=30u
-xr02   L01   L02   VSS    rhigh w=1u l=30u
-xr03   L02   L03   VSS    rhigh w=1u l=30u
-xr04   L03   L04   VSS    rhigh w=1u l=30u
-xr05   L04   L05   VSS    rhigh w=1u l=30u
-xr06   L05   L06   VSS    rhigh w=1u l=30u
-xr07   L06   L07   VSS    rhigh w=1u l=30u
-xr08   L07   L08   VSS    rhigh w=1u l=30u
-xr09   L08   L09   VSS    rhigh w=1u l=30u
-xr10   L09   L10   VSS    rhigh w=1u l=30u
-xr11   L10   L11   VSS    rhigh w=1u l=30u
-xr12   L11   L12   VSS    rhigh w=1u l=30u
-xr13   L12   L13   VSS    rhigh w=1u l=30u
-xr14   L13   L14   VSS    rhigh w=1u l=30u
-xr15   L14   L15   VSS    rhigh w=1u l=30u
-xr16   L15   L16   VSS    rhigh w=1u l=30u
-xr17   L16   L17   VSS    rhigh w=1u l=30u
-xr18   L17   L18   VSS    rhigh w=1u l=30u
-xr19   L18   L19   VSS    rhigh w=1u l=30u
-xr20   L19   L20   VSS    rhigh w=1u l=30u
-xr21   L20   L21   VSS    rhigh w=1u l=30u
-xr22   L21   L22   VSS    rhigh w=1u l=30u
-xr23   L22   L23   VSS    rhigh w=1u l=30u
-xr24   L23   L24   VSS    rhigh w=1u l=30u
-xr25   L24   L25   VSS    rhigh w=1u l=30u
-xr26   L25   L26   VSS    rhigh w=1u l=30u
-xr27   L26   L27   VSS    rhigh w=1u l=30u
-xr28   L27   L28   VSS    rhigh w=1u l=30u
-xr29   L28   L29   VSS    rhigh w=1u l=30u
-xr30   L29   L30   VSS    rhigh w=1u l=30u
-xr31   L30   L31   VSS    rhigh w=1u l=30u
-xr32   L31   L32   VSS    rhigh w=1u l=30u
-xr33   L32   VSS   VSS    rhigh w=1u l=30u
+* About 1.4 Mohm and 1.3 uA at tt, 66 equal rhigh units (w=1u l=15u), each
+* 1.5 % of the replica. The release taps are L02 (3.0 %) and, in FAST, L03.
+xr01   VQB   L01   VSS    rhigh w=1u l=15u
+xr02   L01   L02   VSS    rhigh w=1u l=15u
+xr03   L02   L03   VSS    rhigh w=1u l=15u
+xr04   L03   L04   VSS    rhigh w=1u l=15u
+xr05   L04   L05   VSS    rhigh w=1u l=15u
+xr06   L05   L06   VSS    rhigh w=1u l=15u
+xr07   L06   L07   VSS    rhigh w=1u l=15u
+xr08   L07   L08   VSS    rhigh w=1u l=15u
+xr09   L08   L09   VSS    rhigh w=1u l=15u
+xr10   L09   L10   VSS    rhigh w=1u l=15u
+xr11   L10   L11   VSS    rhigh w=1u l=15u
+xr12   L11   L12   VSS    rhigh w=1u l=15u
+xr13   L12   L13   VSS    rhigh w=1u l=15u
+xr14   L13   L14   VSS    rhigh w=1u l=15u
+xr15   L14   L15   VSS    rhigh w=1u l=15u
+xr16   L15   L16   VSS    rhigh w=1u l=15u
+xr17   L16   L17   VSS    rhigh w=1u l=15u
+xr18   L17   L18   VSS    rhigh w=1u l=15u
+xr19   L18   L19   VSS    rhigh w=1u l=15u
+xr20   L19   L20   VSS    rhigh w=1u l=15u
+xr21   L20   L21   VSS    rhigh w=1u l=15u
+xr22   L21   L22   VSS    rhigh w=1u l=15u
+xr23   L22   L23   VSS    rhigh w=1u l=15u
+xr24   L23   L24   VSS    rhigh w=1u l=15u
+xr25   L24   L25   VSS    rhigh w=1u l=15u
+xr26   L25   L26   VSS    rhigh w=1u l=15u
+xr27   L26   L27   VSS    rhigh w=1u l=15u
+xr28   L27   L28   VSS    rhigh w=1u l=15u
+xr29   L28   L29   VSS    rhigh w=1u l=15u
+xr30   L29   L30   VSS    rhigh w=1u l=15u
+xr31   L30   L31   VSS    rhigh w=1u l=15u
+xr32   L31   L32   VSS    rhigh w=1u l=15u
+xr33   L32   L33   VSS    rhigh w=1u l=15u
+xr34   L33   L34   VSS    rhigh w=1u l=15u
+xr35   L34   L35   VSS    rhigh w=1u l=15u
+xr36   L35   L36   VSS    rhigh w=1u l=15u
+xr37   L36   L37   VSS    rhigh w=1u l=15u
+xr38   L37   L38   VSS    rhigh w=1u l=15u
+xr39   L38   L39   VSS    rhigh w=1u l=15u
+xr40   L39   L40   VSS    rhigh w=1u l=15u
+xr41   L40   L41   VSS    rhigh w=1u l=15u
+xr42   L41   L42   VSS    rhigh w=1u l=15u
+xr43   L42   L43   VSS    rhigh w=1u l=15u
+xr44   L43   L44   VSS    rhigh w=1u l=15u
+xr45   L44   L45   VSS    rhigh w=1u l=15u
+xr46   L45   L46   VSS    rhigh w=1u l=15u
+xr47   L46   L47   VSS    rhigh w=1u l=15u
+xr48   L47   L48   VSS    rhigh w=1u l=15u
+xr49   L48   L49   VSS    rhigh w=1u l=15u
+xr50   L49   L50   VSS    rhigh w=1u l=15u
+xr51   L50   L51   VSS    rhigh w=1u l=15u
+xr52   L51   L52   VSS    rhigh w=1u l=15u
+xr53   L52   L53   VSS    rhigh w=1u l=15u
+xr54   L53   L54   VSS    rhigh w=1u l=15u
+xr55   L54   L55   VSS    rhigh w=1u l=15u
+xr56   L55   L56   VSS    rhigh w=1u l=15u
+xr57   L56   L57   VSS    rhigh w=1u l=15u
+xr58   L57   L58   VSS    rhigh w=1u l=15u
+xr59   L58   L59   VSS    rhigh w=1u l=15u
+xr60   L59   L60   VSS    rhigh w=1u l=15u
+xr61   L60   L61   VSS    rhigh w=1u l=15u
+xr62   L61   L62   VSS    rhigh w=1u l=15u
+xr63   L62   L63   VSS    rhigh w=1u l=15u
+xr64   L63   L64   VSS    rhigh w=1u l=15u
+xr65   L64   L65   VSS    rhigh w=1u l=15u
+xr66   L65   VSS   VSS    rhigh w=1u l=15u
 
 * ----------------------------------------------------------------------------
 * Trip threshold
@@ -109,15 +142,21 @@ xmt6   TRIP  IB_CMP VDD   VDD  sg13_hv_pmos w=2u l=2u    ; 2 uA load
 * ----------------------------------------------------------------------------
 * Release comparator, NMOS input near 2 V
 * ----------------------------------------------------------------------------
-* The release tap is L01, one unit (3.0 %) under the replica. OUT still rises
+* The release tap is L02, two units (3.0 %) under the replica. OUT still rises
 * by about that much after it crosses the tap: about 2 V/us over the 16 ns
 * from the crossing to the sink being off, and over the CSP's own lag of
 * about 20 ns. The tap also absorbs the offset between the replica and the
-* CSP's level shift. To retune the landing, move this one tap (about 58 mV a unit).
+* CSP's level shift. To retune the landing, move this one tap (about 29 mV a unit).
+* In FAST, OUT rises twice as fast at the release and the tap moves to L03,
+* 87 mV under the replica. L04 would land about 35 mV low at ss_cold.
 xmrt1  RT    NB    VSS    VSS  sg13_hv_nmos w=2u l=2u    ; 6 uA tail in three units, sets the speed
 xmrt2  RT    NB    VSS    VSS  sg13_hv_nmos w=2u l=2u    ; unit
 xmrt3  RT    NB    VSS    VSS  sg13_hv_nmos w=2u l=2u    ; unit
-xmr1   RA    L01   RT     VSS  sg13_hv_nmos w=14u l=1.4u ; release tap, 20 um2 for 3 mV offset
+xmr1   RA    RTAP  RT     VSS  sg13_hv_nmos w=14u l=1.4u ; release tap, 20 um2 for 3 mV offset
+xmrd   RTAP  FAST  L02    VDD  sg13_hv_pmos w=2u l=0.4u  ; default tap
+xmrf   RTAP  FASTB L03    VDD  sg13_hv_pmos w=2u l=0.4u  ; FAST tap
+xmfn   FASTB FAST  VSS    VSS  sg13_hv_nmos w=1u l=0.45u ; local inverter
+xmfp   FASTB FAST  VDD    VDD  sg13_hv_pmos w=2u l=0.4u  ; local inverter
 xmr2   RB    OUT   RT     VSS  sg13_hv_nmos w=14u l=1.4u ; sees the CSP output
 xmr3   RA    RA    VDD    VDD  sg13_hv_pmos w=2u l=2u    ; mirror, small to keep RA fast
 xmr4   RB    RA    VDD    VDD  sg13_hv_pmos w=2u l=2u    ; mirror, RB falls as OUT passes the tap

@@ -13,6 +13,22 @@ xmsc   SCAS  IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; 2 uA cascode bias
 xcwin  IN    VSS         cparasitic c=60f               ; input wiring outside the drawn core
 
 * ----------------------------------------------------------------------------
+* Fast-reset mode
+* ----------------------------------------------------------------------------
+* FAST switches in a second reference unit, so both twin sinks carry about
+* 4.4 uA and keep their ratio. At that current the sinks need about 0.1 V
+* more drain voltage, so half a unit more into SCAS lifts the cascode gate by
+* about 0.11 V. A whole unit would push the TAC sink's cascode out of
+* saturation at ff_cold, where SUM sits near 0.52 V.
+xmsr2  SRF   IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; second 2 uA reference unit
+xmsrs  SREF  FASTB SRF   VDD  sg13_hv_pmos w=2u l=0.4u  ; switches it in
+xmsc2  SC1   IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; two units in series, about 1 uA
+xmsc3  SC2   IB_CSP SC1  VDD  sg13_hv_pmos w=1.6u l=2u
+xmscs  SCAS  FASTB SC2   VDD  sg13_hv_pmos w=2u l=0.4u  ; switches it in
+xmfn   FASTB FAST  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ; local inverter
+xmfp   FASTB FAST  VDD   VDD  sg13_hv_pmos w=2u l=0.4u  ; local inverter
+
+* ----------------------------------------------------------------------------
 * DC feedback: level shift, PMOS resistor, series switch
 * ----------------------------------------------------------------------------
 xmls   VDD   OUT   LS    VSS  sg13_hv_nmos w=2u l=20u   ; follower, V_Q = VREF_IN + 1.3 V, 40 um2 against the replica

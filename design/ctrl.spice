@@ -174,6 +174,33 @@ xirt2   rt1    rdone   VDD VSS ctrl_inv
 xnrec   rrun_n rdone   recent VDD VSS ctrl_nor2
 
 * ----------------------------------------------------------------------------
+* Over-range timer
+* ----------------------------------------------------------------------------
+
+* The pad's diodes on IN take an over-range charge before the clamp conducts,
+* so the length of the reset is measured as well. SAT stays high about 10 us
+* for 20.56 pC and about 19 us for 40 pC or two 20 pC events 1 us apart. The
+* ramp crosses the sense inverter after about 13 us, or 6.5 us in FAST, where
+* the second stack doubles the current. Both stacks are switched off between
+* resets, so the timer draws no idle current.
+xmlu1   lstack1 IB_CTL VDD     VDD sg13_hv_pmos w=2u l=4u  ; stack of four timer units, about 0.25 uA
+xmlu2   lstack2 IB_CTL lstack1 VDD sg13_hv_pmos w=2u l=4u  ; unit
+xmlu3   lstack3 IB_CTL lstack2 VDD sg13_hv_pmos w=2u l=4u  ; unit
+xmlu4   lsrc    IB_CTL lstack3 VDD sg13_hv_pmos w=2u l=4u  ; unit
+xmlf1   lfast1  IB_CTL VDD     VDD sg13_hv_pmos w=2u l=4u  ; equal stack for FAST
+xmlf2   lfast2  IB_CTL lfast1  VDD sg13_hv_pmos w=2u l=4u  ; unit
+xmlf3   lfast3  IB_CTL lfast2  VDD sg13_hv_pmos w=2u l=4u  ; unit
+xmlf4   lfsrc   IB_CTL lfast3  VDD sg13_hv_pmos w=2u l=4u  ; unit
+xnlfast sat_b   FAST   lfrun_n VDD VSS ctrl_nand2
+xmlsw   lramp   sat_n  lsrc    lsrc sg13_hv_pmos w=1u l=0.4u  ; own well, as above
+xmlfsw  lramp   lfrun_n lfsrc  lfsrc sg13_hv_pmos w=1u l=0.4u ; own well, as above
+xmldis  lramp   sat_n  VSS     VSS sg13_hv_nmos w=1u l=0.45u  ; ramp discharge
+xcl     lramp   VSS    cap_cmim w=39u l=39u                   ; 2.3 pF
+
+xilt1   lramp   lt1     VDD VSS ctrl_inv nw=0.5u nl=2u pw=1.5u pl=2u
+xilt2   lt1     long    VDD VSS ctrl_inv
+
+* ----------------------------------------------------------------------------
 * Pile-up detection
 * ----------------------------------------------------------------------------
 
@@ -193,7 +220,7 @@ xcb     busy_d VSS     cap_cmim w=8u l=8u                    ; 96 fF stretch loa
 
 xnpt1   drift_b busy_d  trig_n  VDD VSS ctrl_nor2
 xnpt2   trig_n  sat_n   trig    VDD VSS ctrl_nor2
-xnpset  clamp_b trig    pset_n  VDD VSS ctrl_nor2
+xnpset  clamp_b trig    long    pset_n VDD VSS ctrl_nor3
 xipset  pset_n  pset    VDD VSS ctrl_inv
 
 * Set wins. The clear waits for the FT_VALID pin to fall, so PILEUP covers the
