@@ -15,16 +15,17 @@ xcwin  IN    VSS         cparasitic c=60f               ; input wiring outside t
 * ----------------------------------------------------------------------------
 * Fast-reset mode
 * ----------------------------------------------------------------------------
-* FAST switches in a second reference unit, so both twin sinks carry about
-* 4.4 uA and keep their ratio. At that current the sinks need about 0.1 V
-* more drain voltage, so half a unit more into SCAS lifts the cascode gate by
-* about 0.11 V. A whole unit would push the TAC sink's cascode out of
-* saturation at ff_cold, where SUM sits near 0.52 V.
-xmsr2  SRF   IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; second 2 uA reference unit
-xmsrs  SREF  FASTB SRF   VDD  sg13_hv_pmos w=2u l=0.4u  ; switches it in
+* FAST adds a second reference unit, so both twin sinks carry about 4.4 uA and
+* keep their ratio. At that current the sinks need about 0.1 V more drain
+* voltage, so half a unit more into SCAS lifts the cascode gate by about
+* 0.11 V. A whole unit would push the TAC sink's cascode out of saturation at
+* ff_cold, where SUM sits near 0.52 V. The added units are switched at their
+* gates, which leaves no floating node between resets.
+xmsr2  SREF  FG    VDD   VDD  sg13_hv_pmos w=1.6u l=2u  ; second 2 uA reference unit
 xmsc2  SC1   IB_CSP VDD  VDD  sg13_hv_pmos w=1.6u l=2u  ; two units in series, about 1 uA
-xmsc3  SC2   IB_CSP SC1  VDD  sg13_hv_pmos w=1.6u l=2u
-xmscs  SCAS  FASTB SC2   VDD  sg13_hv_pmos w=2u l=0.4u  ; switches it in
+xmsc3  SCAS  FG    SC1   VDD  sg13_hv_pmos w=1.6u l=2u
+xmfg   FG    FASTB IB_CSP VDD sg13_hv_pmos w=2u l=0.4u  ; passes the bias gate in FAST
+xmfo   FG    FAST  VDD   VDD  sg13_hv_pmos w=2u l=0.4u  ; holds the added units off
 xmfn   FASTB FAST  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ; local inverter
 xmfp   FASTB FAST  VDD   VDD  sg13_hv_pmos w=2u l=0.4u  ; local inverter
 

@@ -178,11 +178,12 @@ xnrec   rrun_n rdone   recent VDD VSS ctrl_nor2
 * ----------------------------------------------------------------------------
 
 * The pad's diodes on IN take an over-range charge before the clamp conducts,
-* so the length of the reset is measured as well. SAT stays high about 10 us
-* for 20.56 pC and about 19 us for 40 pC or two 20 pC events 1 us apart. The
-* ramp crosses the sense inverter after about 13 us, or 6.5 us in FAST, where
-* the second stack doubles the current. Both stacks are switched off between
-* resets, so the timer draws no idle current.
+* so the length of the reset is timed as well. SAT stays high for 8.8 to
+* 9.3 us after 20.56 pC and for 11.7 us or more after two 20 pC events 1 us
+* apart. The ramp crosses the sense inverter after 9.9 to 12.5 us over the
+* corners, and after half that in FAST, where the second stack doubles the
+* current. Both stacks are switched off between resets, so the timer draws no
+* idle current.
 xmlu1   lstack1 IB_CTL VDD     VDD sg13_hv_pmos w=2u l=4u  ; stack of four timer units, about 0.25 uA
 xmlu2   lstack2 IB_CTL lstack1 VDD sg13_hv_pmos w=2u l=4u  ; unit
 xmlu3   lstack3 IB_CTL lstack2 VDD sg13_hv_pmos w=2u l=4u  ; unit
