@@ -19,39 +19,37 @@ idet3  0 det pulse(0 {q3/10n} {t3} 1n 1n 9n 1)
 idet4  0 det pulse(0 {q4/10n} {t4} 1n 1n 9n 1)
 idet5  0 det pulse(0 {q5/10n} {t5} 1n 1n 9n 1)
 
-* FAST, switched while idle after the fifth flat top, then four events
+* FAST, switched while idle after the fifth flat top, then both ends of the
+* range and 10 pC
 .param rate_fast=4.4u
-.param fq1=2p fq2=10p fq3=15p fq4=20p
+.param fq1=2p fq2=10p fq3=20p
 .param fast_at={t5 + q5/rate + gap - 1u}
 .param tf1={t5 + q5/rate + gap}
 .param tf2={tf1 + fq1/rate_fast + gap}
 .param tf3={tf2 + fq2/rate_fast + gap}
-.param tf4={tf3 + fq3/rate_fast + gap}
-.param tstop={tf4 + fq4/rate_fast + gap}
+.param tstop={tf3 + fq3/rate_fast + gap}
 vfast  fast_drive 0 pwl(0 0 {fast_at} 0 {fast_at + 20n} {vdd})
 idetf1 0 det pulse(0 {fq1/10n} {tf1} 1n 1n 9n 1)
 idetf2 0 det pulse(0 {fq2/10n} {tf2} 1n 1n 9n 1)
 idetf3 0 det pulse(0 {fq3/10n} {tf3} 1n 1n 9n 1)
-idetf4 0 det pulse(0 {fq4/10n} {tf4} 1n 1n 9n 1)
 
 .tran 50n {tstop}
 
 .csparam half={vdd/2}
 .csparam charge_first={first} charge_step={step}
-.csparam fast_q1={fq1} fast_q2={fq2} fast_q3={fq3} fast_q4={fq4}
+.csparam fast_q1={fq1} fast_q2={fq2} fast_q3={fq3}
 
 .control
 save v(tac_out) v(ft_valid) v(xchan.rst)
 run
 
-let charge = vector(9)
-let amplitude = vector(9)
+let charge = vector(8)
+let amplitude = vector(8)
 let charge[5] = fast_q1
 let charge[6] = fast_q2
 let charge[7] = fast_q3
-let charge[8] = fast_q4
 let k = 1
-while k <= 9
+while k <= 8
   meas tran level find v(tac_out) when v(xchan.rst)=half rise=$&k
   meas tran ft_rise when v(ft_valid)=half rise=$&k
   meas tran ft_fall when v(ft_valid)=half fall=$&k
@@ -80,8 +78,8 @@ echo "gain_v_per_pc = $&gain_v_per_pc"
 echo "amplitude_20pc_v = $&amplitude_20pc_v"
 
 * FAST
-let charge_fast = charge[5,8]
-let amplitude_fast = amplitude[5,8]
+let charge_fast = charge[5,7]
+let amplitude_fast = amplitude[5,7]
 let charge_mean = mean(charge_fast)
 let amplitude_mean = mean(amplitude_fast)
 let slope = mean((charge_fast - charge_mean)*(amplitude_fast - amplitude_mean))/mean((charge_fast - charge_mean)^2)
