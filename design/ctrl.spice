@@ -184,7 +184,7 @@ xnrec   rrun_n rdone   recent VDD VSS ctrl_nor2
 * corners, and after half that in FAST, where the second stack doubles the
 * current. Both stacks are switched off between resets, so the timer draws no
 * idle current.
-xmlu1   lstack1 IB_CTL VDD     VDD sg13_hv_pmos w=2u l=4u  ; stack of four timer units, about 0.25 uA
+xmlu1   lstack1 IB_CTL VDD     VDD sg13_hv_pmos w=2u l=4u  ; stack of four timer units, about 0.3 uA
 xmlu2   lstack2 IB_CTL lstack1 VDD sg13_hv_pmos w=2u l=4u  ; unit
 xmlu3   lstack3 IB_CTL lstack2 VDD sg13_hv_pmos w=2u l=4u  ; unit
 xmlu4   lsrc    IB_CTL lstack3 VDD sg13_hv_pmos w=2u l=4u  ; unit

@@ -7,5 +7,5 @@ Moving the tap to two units would land about 23, 37 and 20 mV low, outside ±25 
 
 Fix: the release ladder has 66 units of half the length, so the default tap (two units) keeps
 its ratio of 1/33, and FAST selects the tap at three units (87 mV). The reset then lands
-10.4, −5.5, 15.7 and 7.3 mV from the baseline at tt, ss_cold, ff_cold and ss_hot. The pass
+10.5, −5.4, 15.9 and 7.4 mV from the baseline at tt, ss_cold, ff_cold and ss_hot. The pass
 switch in front of the release input moves the default landing by about 0.4 mV.

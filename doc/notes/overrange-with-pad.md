@@ -21,4 +21,5 @@ with the pad at tt and ss_cold in both modes, and no 20.56 pC event at any corne
 A single 40 pC event is not separated from full scale by the reset width. At ss_cold the pad
 leaves about 20.8 pC on IN, within 4 % of a 20.56 pC event, while the timer spreads by about
 ±12 % over the corners (capacitor ±10 %, inverter threshold with VDD and temperature). With the
-pad, a 40 pC event is flagged only where the input clamp still conducts.
+pad, a single 40 pC event is therefore still not flagged at tt and ss_cold. It needs a detector
+of the pad's conduction itself, such as IN above its in-range peak, which is not built.
