@@ -78,12 +78,6 @@ def held_nodes(deck=FIXTURE):
     return set(re.findall(r"(v\([^)]+\))\s*=", " ".join(lines)))
 
 
-def pad_library():
-    """The kit's IO cells, which hold the analog pad on IN."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
-
-
 def read_raw(path):
     """First point of an ASCII raw file: {vector name: value}."""
     lines = path.read_text().split("\n")
@@ -114,7 +108,6 @@ def operating_point(name, corner, kit, init, circuit):
     deck = "\n".join([f"* operating point for the guesses, {name}",
                       header(corner, kit),
                       f".include {EXTRACTED}",
-                      f".include {pad_library()}",
                       circuit,
                       ".control", "set filetype=ascii", "save all", "tran 1n 2n",
                       f"write {raw} all", ".endc", ".end", ""])
@@ -164,7 +157,7 @@ def main():
                               held)
         print(f"nodeset: {len(found[name])} node voltages of the fixture at {name}")
         if name == "tt":
-            # The pad's diodes stop ff_cold from a zero guess: start the other corners from tt.
+            # The other corners start from the tt guesses.
             OUTPUT.write_text("\n".join(["* guesses of tt while the other corners run"] +
                                          found[name] + [""]))
     for index, (name, condition) in enumerate(CHAIN):
