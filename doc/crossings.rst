@@ -202,3 +202,15 @@ The first run of this revision found no operating point for ``csp_range`` at ff_
 guesses for its sixteen main nodes gave a wrong operating point at ff_hot_low (a trip of
 1.78 pC). With the guesses of every node from its own tt operating point it converged at
 the four locked corners (the sign-off run of README section 1) and at the five crossings.
+
+4. Crossings with a high supply and wcs passives
+================================================
+
+``crossings/crossings.toml`` now also holds tt at 3.6 V and 27 C and ss at 3.6 V and 85 C,
+both with the passives at wcs (``tt_high_wcs`` and ``ss_hot_high_wcs``), where the trip
+threshold's supply term meets a large C_F. Only ``csp_range`` was run there, with ``signoff
+sim crossings/crossings.toml csp_range`` on the trip circuit of this revision, one run a
+corner, before the fast-reset mode was merged (at the four locked corners those runs and the
+sign-off run of this revision agree within 1 fC): the trip is 1.631 pC at tt_high_wcs and 1.663 pC at ss_hot_high_wcs against 1.6 pC.
+Both cases join ``crossing_csp_trip``. The whole ``make crossings`` was not run on this
+revision.

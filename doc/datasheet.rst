@@ -30,13 +30,13 @@ Features:
 - 2 to 20 pC with an INL below 0.05 % of full scale, untrimmed, over supply, temperature and
   process
 - residual charge of up to 0.56 pC on C_F rejected to 0.12 % or better
-- dead time after 20 pC of about 9 us
+- dead time after 20 pC of about 9 us, and about 4.5 us in the fast-reset mode
 - ENC of 114 to 138 e rms with a 4 pF detector and CR-(RC)^4 shaping of 1 us (from .noise)
 - 1.5 mW at 3.3 V
 - self-test of the whole reset path from a 20 MHz clock, with a slow return of the test step
 - channel model with parameters from block benches, within 0.07 % of the transistors at 10 pC
 
-The figures in this datasheet come from ``.ci/run`` on a clean clone of revision 93ff817 (the
+The figures in this datasheet come from ``.ci/run`` on a clean clone of revision 0000366 (the
 rows of section 4) and from the model records of section 5, which name their own run. Each says
 whether it comes from the channel model, from the schematic blocks with the CSP core as
 extracted from its layout, or from the logic. Section 4 lists every row with its limit.
@@ -64,6 +64,8 @@ FT_VALID    out       3.3 V logic, high while the TAC flat top is valid (2 us or
 PILEUP      out       3.3 V logic, the flat top is not valid (event during transfer, flat top or
                       TAC reset, or input clamp conducting)
 IBIAS       in        10 uA bias current
+FAST        in        3.3 V logic, static: high doubles both sink currents (section 6.1); change it
+                      only while the channel is idle, 2 us or more before an event
 VDD, VSS    supply    3.0 to 3.6 V
 VDDD        supply    1.2 V logic supply of the self-test sequencer
 CLK         in        20 MHz self-test clock
@@ -96,10 +98,14 @@ IN during an event in range     above VDD at 3.0 V             about 3.2 V at 20
 IN during a 40 pC event         5.10 to 5.26 V                 ``overrange`` bench, see section 9
 =============================== ============================== ===========================================
 
-During a 20 pC event IN rises above VDD at the 3.0 V corners, and a 40 pC event lifts it to
-about 5.2 V. The input pad must therefore have no ESD diode to VDD, or one to a rail of 6 V or
-more, and the protection to VSS must not conduct at 5.3 V. The channel's own clamp limits the
-charge lost from IN but does not hold IN below 4 V.
+During a 20 pC event IN rises to about 3.35 V, above VDD at the 3.0 V corners, and a 40 pC
+event lifts it to about 5.2 V. The channel's own clamp limits the charge lost from IN but does
+not hold IN below 4 V. The figures of section 4 are taken without an input pad. The kit's
+analog pad (``sg13g2_IOPadAnalog``) has diodes to both IO rails. With its IO supply on VDD it
+holds a 40 pC event to 3.8 to 4.5 V and a 20 pC event loses no charge to it, but it leaks 0.14
+nA out of IN at tt and 0.5 nA at 85 C, which moves CSP_OUT 57 to 150 mV above V_Q and lands a
+20 pC reset up to 58 mV low, and a 40 pC event is then flagged only at ff_cold. The channel is
+not yet specified with that pad, which is an open item of section 9.
 
 4. Electrical characteristics
 =============================
@@ -163,6 +169,23 @@ TAC reset   end of flat top                  TAC reset for at least 0.63 us; an 
 The TAC reset is released when SAT rises, no later than the sinks turn on, and comes from a latch
 that powers up set. The reset width is about Q / 2.2 uA (4.3 us at 10 pC), and the flat top
 follows it by the transfer phase.
+
+A reset that lasts longer than a full-scale event (9.9 to 12.5 us over the corners, half that
+in the fast-reset mode) also sets PILEUP, through a timer in the control block.
+
+6.1 Fast-reset mode
+-------------------
+
+With FAST high, a second equal unit doubles the reference of the twin sinks to about 4.4 uA, so
+the reset is twice as fast. The gain does not change, because the TAC sink doubles with the
+input sink, and the sinks keep their units and their common centroid. The CSP output rises
+twice as fast at the release, so the release threshold moves from 2 to 3 units of the
+66-unit ladder under the V_Q replica (58 to 87 mV at tt) with the mode. The trip does not
+change. The sink reference settles with a time constant of about 0.4 us after FAST changes.
+The self-test and the channel model use the default mode. The mode's rows are in section 4
+(``fast_dead_time``, ``fast_landing``, ``fast_landing_mismatch``, ``fast_channel`` and
+``fast_inl``), each taken from a second event inside the ``deadtime`` and ``linearity``
+transients.
 
 7. Self-test
 ============
@@ -238,12 +261,10 @@ not found.
 9. Verification status
 ======================
 
-``.ci/run`` on a clean clone of revision 93ff817 ran ``signoff run signoff/csp_core.toml``,
+``.ci/run`` on a clean clone of revision 0000366 ran ``signoff run signoff/csp_core.toml``,
 which ended in SIGNOFF PASS (DRC, LVS, the extracted core's loop and the planted layout fault),
-and ``signoff run signoff/heiboost.toml``, which ended in SIGNOFF OPEN: 69 of its 70 rows were
-met, and the items below are open, each with its reason in ``signoff/pending``. A clean-clone
-run of revision 4778b9d gave the same figures in every row, to the digits of section 4, and
-the same verdicts.
+and ``signoff run signoff/heiboost.toml``, which ended in SIGNOFF OPEN: 74 of its 75 rows were
+met, and the items below are open, each with its reason in ``signoff/pending``.
 
 ============================ ===============================================================================
 Item                         Reason
@@ -251,10 +272,17 @@ Item                         Reason
 ``overrange_in_max``         IN reaches 5.10 to 5.26 V at 40 pC against 4 V. After three recorded attempts a
                              MOS clamp on a follower node could not carry 2 to 4 mA within 0.3 to 0.6 V of
                              the in-range peak without raising the ENC from 122 to 166 e.
-``ci_budget``                the whole CI run took 104.6 core-minutes (revision 93ff817) and 106.3
-                             (revision 4778b9d) against 60 (README section 1.5)
-``crossing_csp_trip``        at the crossing ff, 3.0 V, 85 C the CSP trip is 1.16 pC against 1.2 pC
+``ci_budget``                the whole CI run took 117.9 core-minutes against 60 (README section 1.5)
+``crossing_csp_trip``        at the crossing ff, 3.0 V, 85 C the CSP trip is 1.16 pC against 1.2 pC, and at
+                             3.6 V with wcs capacitors 1.63 to 1.66 pC against 1.6 pC
+``leakage_compensator``      a detector-leakage compensator for 0 to 100 nA is designed but not yet in the
+                             channel, because merged with the fast-reset mode the channel found no
+                             operating point at ss_cold
+``input_pad``                the kit's analog pad is not yet in the benches (section 3)
 ============================ ===============================================================================
+
+The channel therefore takes no detector leakage yet: the DC feedback carries about 20 pA, and
+1 nA into IN moves CSP_OUT by about 1 mV/us.
 
 The four planted faults are caught in that run, each by the row named: the TAC capacitor drawn
 77.4 um square instead of 81.6 um (``channel_tt``), the baseline memory capacitor drawn 10 %

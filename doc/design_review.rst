@@ -252,3 +252,83 @@ corner of the run in README section 1.
        charges). The channel benches start from operating-point guesses (``make nodeset``),
        and the comparator's ladders use 43 rhigh units instead of 241.
      - The measured sum in README section 1.4.
+
+5. Review of the built channel and of the work beyond the specification
+=======================================================================
+
+The built channel was measured with small changes to copies of its benches, and the plan for
+detector leakage, the input pad, a fast-reset mode, the anodic channel and more drawn blocks
+was reviewed by hand calculation. The table gives each finding with its state in this
+revision. Figures name their bench and come from the schematic blocks with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Detector leakage into IN: the DC feedback carries about 20 pA, so 1 nA moves CSP_OUT
+       18 mV in 20 us and 20 nA holds SAT and PILEUP high in idle (``startup`` with a DC
+       current into the detector node).
+     - serious
+     - A compensator for 0 to 100 nA on IN, acquired after power-on. Designed and measured
+       (idle within 0.1 to 5.7 mV of V_Q with 100 nA at the corners run), but merged with the
+       fast-reset mode the channel found no operating point at ss_cold, so it is not yet in
+       the channel (design-failure note "Leakage compensator not yet in the channel").
+     - Open: ``leakage_compensator`` in ``signoff/pending``.
+   * - R21
+     - IBIAS carries only the bias block's 0.6 pF, which limits the time step at ngspice's
+       default trtol.
+     - minor
+     - The fixture and the power-up benches carry 2 pF of pad capacitance on IBIAS. At the
+       default trtol the channel bench then runs in 72 % of the CPU time, but ``deadtime``
+       still stops at the release and ``gain`` loses its transfer phase, so trtol 1 stays
+       (``ci_budget`` attempt 4).
+     - The run time in README section 1.5.
+   * - R22
+     - With the kit's pad on IN the pad's diode conducts before the input clamp, so a 40 pC
+       event and a pile-up go unflagged.
+     - serious
+     - A reset-width timer in ``ctrl`` sets PILEUP when SAT lasts longer than 9.9 to 12.5 us
+       (half that in FAST). It flags the pile-up with the pad at ss_cold; a single 40 pC
+       event needs a detector of the pad's conduction, not yet built (attempt record
+       ``overrange_flag_40pc-1``).
+     - ``overrange`` rows without the pad; open with it (``input_pad``).
+   * - R23
+     - The compensator cannot be acquired during the power-on one-shot, because the power-on
+       switch carries the leakage into the level-shift follower.
+     - serious
+     - Acquisition in a window of its own after PON, with RST held off. Designed with the
+       compensator (R20).
+     - Open with R20.
+   * - R24
+     - An anodic IN that follows VDD carries the supply's noise.
+     - serious
+     - Every reference of the anodic IN is filtered to VSS.
+     - The anodic channel, not yet built.
+   * - R25
+     - The run budget cannot close as first written, and new benches add to it.
+     - moderate
+     - 60 core-minutes stay the budget of the whole run, never over 120; each bench lands with
+       its cost.
+     - README section 1.5, ``ci_budget`` attempt 4.
+   * - R26
+     - With the pad, ``csp_lost`` found no operating point at ss_hot and ``overrange`` none at
+       ff_cold.
+     - serious
+     - The pad leaks 0.14 nA out of IN at tt and 0.5 nA at ss_hot, which sets CSP_OUT 57 to
+       150 mV above V_Q, so a 20 pC reset lands 58 mV low. The pad waits for a compensator
+       that can also return current (design-failure note "The kit's analog pad on IN").
+     - Open: ``input_pad`` in ``signoff/pending``.
+   * - R27
+     - The trip leans on the supply to offset C_F: 1.16 pC at ff, 3.0 V, 85 C with bcs
+       capacitors and 1.63 to 1.66 pC at 3.6 V with wcs capacitors.
+     - moderate
+     - The crossings gain 3.6 V with wcs passives. A bandgap step from the kit's substrate
+       PNP held the trip at every corner and crossing but stopped the merged channel's
+       operating point and was not kept (``csp_trip`` attempt 4).
+     - Open: ``crossing_csp_trip`` in ``signoff/pending``.

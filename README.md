@@ -5,7 +5,7 @@ low-noise charge-sensitive preamplifier (CSP) with a fast reset and a baseline-c
 time-to-amplitude converter (TAC), on IHP SG13G2 with the 3.3 V devices. Events below the
 trip, 1.3 to 1.5 pC over the corners, are integrated linearly on C_F = 1 pF. A larger event
 saturates the CSP, a comparator asserts SAT, and a 2 uA cascoded sink removes the input charge
-while its twin charges the TAC.
+while its twin charges the TAC. A static FAST pin doubles both sinks and halves the dead time.
 The TAC flat top is
 
     V_TAC = (I_RESET*T - C_LPF*(V1 - V0)) / C_TAC        C_LPF = C_F = 1 pF, C_TAC = 10 pF
@@ -30,7 +30,7 @@ layout.
 ## 1. Results
 
 The figures below come from the `signoff run signoff/heiboost.toml` inside one `.ci/run` on a
-clean clone of revision 93ff817, at the four locked corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+clean clone of revision 0000366, at the four locked corners tt (3.3 V, 27 C), ss_hot (3.0 V,
 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). Every block is simulated from its
 schematic except the CSP core, which is simulated from its extracted layout (capacitance only).
 Model figures come from the channel model fitted in the same run, and logic figures from
@@ -45,13 +45,13 @@ state.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
 | TAC flat top at 10 pC (`channel`) | 0.95 to 1.05 V at tt, 0.85 to 1.15 V | 0.999 V | 0.920 V | 0.934 V | 1.089 V | met |
-| TAC INL, 2 to 20 pC, five events (`linearity`) | 1 % FS | 0.015 % | 0.017 % | 0.019 % | 0.021 % | met |
-| Residual 0 to 0.56 pC, 3 pC event (`residual`) | 1 % | 0.023 % | 0.042 % | 0.011 % | 0.120 % | met |
+| TAC INL, 2 to 20 pC, five events (`linearity`) | 1 % FS | 0.006 % | 0.017 % | 0.036 % | 0.022 % | met |
+| Residual 0 to 0.56 pC, 3 pC event (`residual`) | 1 % | 0.023 % | 0.042 % | 0.012 % | 0.121 % | met |
 | Dead time after 20 pC (`deadtime`) | 15 us (stretch 8 us) | 8.89 us | 9.13 us | 8.97 us | 8.62 us | met, stretch missed |
-| Gain spread, 30 mismatch samples (`gain`) | sigma/mean 0.5 % | 0.195 % | | | | met |
+| Gain spread, 30 mismatch samples (`gain`) | sigma/mean 0.5 % | 0.208 % | | | | met |
 | ENC, 4 pF, CR-(RC)^4, 1 us (`noise`) | 250 e (stretch 150 e) | 122 e | 138 e | 119 e | 114 e | met, stretch met |
 | Static power (`power`) | 2.0 mW at tt | 1.53 mW | | | | met |
-| Model against transistors, TAC at 10 pC (`model`) | 1 % | 0.020 % | 0.068 % | 0.055 % | 0.057 % | met |
+| Model against transistors, TAC at 10 pC (`model`) | 1 % | 0.019 % | 0.068 % | 0.056 % | 0.061 % | met |
 | Sequencer testbench, failed checks (`seq_bench`, 105 checks) | 0 | 0 | | | | met |
 | Sequencer outputs unknown after reset (`seq_reset`) | 0 | 0 | | | | met |
 | Sequencer flow: routing violations, setup and hold slack (`seq_flow`) | 0, 0 ns, 0 ns | 0, 38.68 ns, 0.132 ns | | | | met |
@@ -64,13 +64,16 @@ The rows below are the project's own. The full list is in the datasheet.
 |---|---|---|---|---|---|---|
 | CSP and TAC loop phase margin (`csp_loop`, `tac_loop`) | 45 deg | 68.1, 67.1 | 67.5, 68.5 | 66.8, 70.4 | 68.8, 65.1 | met |
 | CSP trip (`csp_range`) | 1.2 to 1.6 pC | 1.405 pC | 1.498 pC | 1.525 pC | 1.302 pC | met |
-| Reset landing, 1 us after the reset (`deadtime`) | 25 mV | -4.8 mV | -7.9 mV | -14.2 mV | -0.9 mV | met |
-| Landing and dead time, 10 mismatch samples at tt | 25 mV, 15 us | -13.4 to +1.2 mV, 8.66 to 9.43 us | | | | met |
-| Power-on one-shot, then 10 pC at 100 us (`startup`) | 20 to 50 us, 0.85 to 1.15 V | 28.5 us, 0.999 V | 31.5 us, 0.920 V | 27.2 us, 0.934 V | 25.0 us, 1.089 V | met |
-| Transfer, flat top and TAC reset window (`channel`) | 0.5 to 2 us, 2 us, 0.5 us | 0.79, 3.03, 0.72 us | 0.87, 3.36, 0.79 us | 0.73, 2.80, 0.66 us | 0.69, 2.64, 0.63 us | met |
-| Charge lost from IN at 20 pC (`csp_lost`) | 10 fC | 2.4 fC | 0.2 fC | 2.2 fC | 1.4 fC | met |
+| Reset landing, 1 us after the reset (`deadtime`) | 25 mV | -4.4 mV | -7.5 mV | -13.9 mV | -0.5 mV | met |
+| Landing and dead time, 10 mismatch samples at tt | 25 mV, 15 us | -16.4 to +7.6 mV, 8.66 to 9.43 us | | | | met |
+| FAST: dead time after 20 pC (`deadtime`) | 8 us | 4.47 us | 4.60 us | 4.51 us | 4.33 us | met |
+| FAST: reset landing, and 10 mismatch samples at tt (`deadtime`) | 25 mV | 10.5 mV, -0.4 to +23.4 mV | 7.4 mV | -5.4 mV | 15.9 mV | met |
+| FAST: TAC flat top at 10 pC, INL from 2, 10 and 20 pC (`linearity`) | 0.85 to 1.15 V, 1 % FS | 0.999 V, 0.001 % | 0.919 V, 0.004 % | 0.933 V, 0.006 % | 1.089 V, 0.003 % | met |
+| Power-on one-shot, then 10 pC at 100 us (`startup`) | 20 to 50 us, 0.85 to 1.15 V | 28.6 us, 0.999 V | 31.5 us, 0.920 V | 27.2 us, 0.934 V | 25.0 us, 1.089 V | met |
+| Transfer, flat top and TAC reset window (`channel`) | 0.5 to 2 us, 2 us, 0.5 us | 0.80, 3.04, 0.72 us | 0.88, 3.36, 0.79 us | 0.73, 2.80, 0.66 us | 0.69, 2.64, 0.63 us | met |
+| Charge lost from IN at 20 pC (`csp_lost`) | 10 fC | 2.5 fC | 0.0 fC | 0.9 fC | 1.6 fC | met |
 | IN at 40 pC (`overrange`) | 4 V | 5.17 V | 5.21 V | 5.26 V | 5.10 V | open |
-| Model gain, INL, residual change (`model`) | 0.085 to 0.115 V/pC, 1 %, 1 % | 0.0999, 0.013 %, 0.062 % | 0.0909, 0.008 %, 0.48 % | 0.0909, 0.014 %, 0.60 % | 0.1110, 0.019 %, 0.48 % | met |
+| Model gain, INL, residual change (`model`) | 0.085 to 0.115 V/pC, 1 %, 1 % | 0.0999, 0.013 %, 0.060 % | 0.0909, 0.008 %, 0.48 % | 0.0909, 0.014 %, 0.60 % | 0.1110, 0.019 %, 0.48 % | met |
 | Self-test: PASS in window, FAIL out of window (`selftest`) | both | yes | yes | yes | yes | met |
 | TEST rise, return to 10 mV, hold (`test_driver`) | 10 ns, 35 ms, 1 kohm | 4.1 ns, 17.1 ms, 153 ohm | 6.1 ns, 16.1 ms, 218 ohm | 5.1 ns, 15.6 ms, 143 ohm | 2.9 ns, 18.3 ms, 111 ohm | met |
 | CSP_OUT and slope over the first 2 ms of the return (`test_return`) | 200 mV, 0.33 V/ms | 81 mV, 0.26 V/ms | 108 mV, 0.23 V/ms | 59 mV, 0.23 V/ms | 62 mV, 0.30 V/ms | met |
@@ -126,22 +129,52 @@ independent units.
 
 ### 1.5 Run time
 
-The whole CI run, `.ci/run` on a clean clone of revision 4778b9d with both configurations and
-the four planted faults, took 106.3 core-minutes (user and system CPU time of the process and
-its children, `/usr/bin/time`, on an otherwise idle 8-core machine; 17.6 minutes of wall time).
-A clean-clone run of revision 93ff817 had taken 104.6 core-minutes and 17.7 minutes.
-The budget is 60 core-minutes, so it stays an open item in `signoff/pending`. The three recorded
-attempts (`doc/notes/attempts/ci_budget-*.md`) brought the run of the second stage from 91 to 112
-core-minutes down to 58 to 61. This stage adds the model bench (about 10 core-minutes at four
-corners, and as much again for the planted fault that reruns it), the self-test run and the
-return of TEST (about 9 together) and the sequencer's flow and testbench (about 3). By the wall
-times of the run folders under the full load of the run, the gain bench's 30 samples took 24
-minutes, linearity 10, the model 10, residual 9, overrange 8 and deadtime 7.
+The whole CI run, `.ci/run` on a clean clone of revision 0000366 with both configurations and
+the four planted faults, took 117.9 core-minutes (7,034 s user and 40 s system CPU time of the
+process and its children, `/usr/bin/time`, 19.5 minutes of wall time on an 8-core machine that
+ran one other simulation during the first ten minutes). The budget is 60 core-minutes and the
+ceiling 120, so the budget stays an open item in `signoff/pending`. The fast-reset events of
+this revision added about 13 core-minutes to `linearity` and `deadtime`. Four attempts are
+recorded in `doc/notes/attempts/ci_budget-*.md`; the fourth measured ngspice's default trtol,
+a maximum time step and KLU, and none of them was kept.
 
-Note that a deck's `.tran` print step also sets its largest time step in ngspice when no other
-is given, so the channel benches step at 20 to 200 ns even where nothing moves. The return bench
-(`benches/test_return.sp`) steps at up to 1 us and covers 2 ms in about a minute and a half.
-Longer steps in the other benches were not tried in this revision.
+The table gives the minutes of each bench in that run, printed by `doc/run_cost.py` from the
+run folders (the time from the deck to the last line of its log). The runs went eight at a
+time on eight cores, so each time is close to the run's CPU time but includes its share of the
+machine's other work, and the column adds up to about the whole run.
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| gain | 30 | 25.3 |
+| linearity | 4 | 19.1 |
+| deadtime | 14 | 13.4 |
+| residual | 4 | 11.8 |
+| model | 16 | 10.3 |
+| fault memory_capacitor_size | 16 | 9.2 |
+| overrange | 4 | 7.2 |
+| startup | 4 | 4.2 |
+| selftest | 4 | 3.8 |
+| test_return | 4 | 3.5 |
+| channel | 4 | 3.1 |
+| csp_range | 4 | 2.0 |
+| baseline_step | 4 | 1.1 |
+| csp_lost | 4 | 1.0 |
+| fault tac_capacitor_size | 1 | 0.5 |
+| shift_up | 4 | 0.3 |
+| noise | 4 | 0.3 |
+| shift_down | 4 | 0.3 |
+| test_driver_power | 4 | 0.2 |
+| csp_loop | 4 | 0.2 |
+| test_driver | 4 | 0.1 |
+| tac_range | 4 | 0.1 |
+| tac_loop | 4 | 0.1 |
+| power | 1 | 0.1 |
+| core_loop | 4 | 0.0 |
+| all | 154 | 117.1 |
+
+A deck's `.tran` print step also caps ngspice's time step when no maximum is given, but at
+trtol 1 the step of the channel benches is set by the truncation error: a maximum step ten
+times the print step saved 10 % on `channel` and nothing on `deadtime` (attempt 4).
 
 The crossing runs (`make crossings`, outside CI) are recorded in `doc/crossings.rst`.
 
@@ -160,11 +193,11 @@ The channel contains the blocks below, one file each.
 | Block | File | Content |
 |---|---|---|
 | CSP core (drawn) | `design/csp_core.spice` | PMOS-input folded cascode with 147 uA in each input device, C_F, twin cascoded 2 uA sinks in 700 um2 of units, filter bypass for power-on |
-| CSP | `design/csp.spice` | the core, level-shifted PMOS feedback resistor with self-cutting series switch, power-on switch around the level shift, n+-only input clamp, sink bias |
-| comparator | `design/comparator.spice` | replica op-amp buffer, 33-unit release ladder, trip tap pulled down by a supply-dependent current, trip and release comparators, set-reset latch |
+| CSP | `design/csp.spice` | the core, level-shifted PMOS feedback resistor with self-cutting series switch, power-on switch around the level shift, n+-only input clamp, sink bias with a second unit for FAST |
+| comparator | `design/comparator.spice` | replica op-amp buffer, 66-unit release ladder with the tap switched by FAST, trip tap pulled down by a supply-dependent current, trip and release comparators, set-reset latch |
 | baseline | `design/baseline.spice` | long-channel PMOS pseudo-resistor with a replica level shifter, C_LPF, hold and transfer switches, DRIFT window |
 | TAC | `design/tac.spice` | two-stage Miller integrator, C_TAC = 10 pF, reset to a 0.3 V offset |
-| ctrl | `design/ctrl.spice` | phase logic in 3.3 V transistors, TAC reset latch, timers on cap_cmim, PILEUP latch, power-on one-shot |
+| ctrl | `design/ctrl.spice` | phase logic in 3.3 V transistors, TAC reset latch, timers on cap_cmim, reset-width timer, PILEUP latch, power-on one-shot |
 | bias | `design/bias.spice` | block currents and references from IBIAS = 10 uA, VREF_IN filtered over about 35 ms and bypassed during power-on |
 | SAT level shifter | `design/shift_down.spice` | thick-oxide inverter on VDDD, then a thin-oxide inverter |
 | TEST_DRV level shifter | `design/shift_up.spice` | cross-coupled latch with thick-oxide pull-downs driven from VDDD, output inverter |
@@ -191,8 +224,9 @@ guesses that the channel benches start from (`build/nodeset.spice`, generated by
 `python/heiboost/nodeset.py` from the fixture's own operating point at tt, ss_hot and
 ff_cold), and `make crossings` runs the block benches at the crossings of the ranges.
 
-During a 20 pC event IN rises to about 3.45 V, above VDD at the 3.0 V corners, and to about
-5.2 V at 40 pC. The datasheet, section 3, gives the protection the input pad needs.
+During a 20 pC event IN rises to about 3.35 V, above VDD at the 3.0 V corners, and to about
+5.2 V at 40 pC. The benches do not yet hold an input pad. The datasheet, section 3, says what the
+kit's analog pad does to the channel, and `signoff/pending` lists it.
 
 The project needs `signoff`, the sign-off command of this workplace, which is installed on the
 machine and is not part of the project. Only a last line of SIGNOFF PASS is signed off. A run

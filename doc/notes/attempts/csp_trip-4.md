@@ -89,3 +89,8 @@ Every other row run at tt stays where it was: the channel's 10 pC figure (0.999 
 the channel model (agreement 0.043 % at 10 pC). The power-up bench
 reaches idle at tt, ss_hot, ss_cold and ff_cold, and the static power at tt is 1.542 mW
 (1.53 mW before).
+
+Not kept. Merged with the rest of this revision, the substrate PNP of the bandgap stopped the
+channel's operating point: at ss_hot in the fixture (`make nodeset`, transient operating
+point at the PNP) and at ss_cold in `selftest` and `test_return`. The comparator keeps the
+trip threshold of attempt 3, and `crossing_csp_trip` stays open with the figures above.
