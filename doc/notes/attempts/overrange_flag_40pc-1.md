@@ -13,7 +13,7 @@ at ff_cold only. The figures of the built channel are given in the table below.
 Analysis: a lone 20 pC event lifts IN to 3.30 V at ss_hot, 3.34 V at tt and 3.36 V at
 ss_cold and ff_cold, and a 20 pC event 20 us behind 0.56 pC reaches the same peak within
 5 mV, in FAST too (tt and ss_hot). The gap to the 40 pC peak is therefore 0.43 V or more at
-every corner. It is brief, however, because the pad's p+ diode removes the excess within the
+every corner. It is short, however, because the pad's p+ diode removes the excess within the
 detector pulse. IN stays above 3.5 V for 7 ns at ss_hot and 9 ns at ss_cold, against 43 ns
 at tt and 0.65 us at ff_cold. In a DC sweep of IN the clamp's sense trips at about 10 uA of
 clamp current at every corner, not at the 2 uA that the 1/100 copy and the 40 nA threshold
