@@ -62,7 +62,7 @@ TAC_OUT     out       TAC output, 0.3 V reset level plus 0.1 V/pC on the flat to
 SAT         out       3.3 V logic, high while the reset sinks run
 FT_VALID    out       3.3 V logic, high while the TAC flat top is valid (2 us or more)
 PILEUP      out       3.3 V logic, the flat top is not valid (event during transfer, flat top or
-                      TAC reset, or input clamp conducting)
+                      TAC reset, input clamp conducting, or a reset longer than full scale)
 IBIAS       in        10 uA bias current
 FAST        in        3.3 V logic, static: high doubles both sink currents (section 6.1); change it
                       only while the channel is idle, 2 us or more before an event
