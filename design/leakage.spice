@@ -47,17 +47,17 @@ xmsc   S     PON   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ; clears the trim node
 xmsg   S     ACQ   GZ    VSS  sg13_hv_nmos w=0.5u l=0.45u ; trim node follows the hold capacitor in the window
 
 * ----------------------------------------------------------------------------
-* Fast loop, acquisition window only
+* Fast loop, switched onto the gate in the acquisition window
 * ----------------------------------------------------------------------------
 * 0.2 Mohm between the sources sets gm near 8 uS and a linear range of about
-* 0.2 V; 2 uA a side slews the hold capacitor at 0.2 V/us.
+* 0.2 V; 2 uA a side slews the hold capacitor at 0.2 V/us. The amplifier stays
+* biased outside the window and only its output cascodes are switched, so no
+* node of it is left to leakage, which stopped the operating point at ss_cold.
 xmf1   FD1   OUT   FA    VSS  sg13_hv_nmos w=2u l=2u     ; CSP output side
 xmf2   FD2   VQ_REP FB   VSS  sg13_hv_nmos w=2u l=2u     ; replica side
 xrd    FA    FB    VSS        rhigh w=1u l=147u          ; 0.2 Mohm degeneration
-xmwa   FA    ACQ   FTA   VSS  sg13_hv_nmos w=1u l=0.45u  ; tail switch
-xmwb   FB    ACQ   FTB   VSS  sg13_hv_nmos w=1u l=0.45u  ; tail switch
-xmta   FTA   NB    VSS   VSS  sg13_hv_nmos w=2u l=8u     ; 2 uA tail
-xmtb   FTB   NB    VSS   VSS  sg13_hv_nmos w=2u l=8u     ; 2 uA tail
+xmta   FA    NB    VSS   VSS  sg13_hv_nmos w=2u l=8u     ; 2 uA tail
+xmtb   FB    NB    VSS   VSS  sg13_hv_nmos w=2u l=8u     ; 2 uA tail
 
 * Every mirror of the fast loop is a low-voltage cascode mirror, so that both
 * output branches see the drain voltages of their diodes. A branch mismatch of
@@ -78,11 +78,9 @@ xmn2c  G     CNG   GN    VSS  sg13_hv_nmos w=4u l=1u     ; cascode, switched
 xmp4   GP    FD2   VDD   VDD  sg13_hv_pmos w=2u l=4u     ; pushes the gate up
 xmp4c  G     CPG   GP    VDD  sg13_hv_pmos w=4u l=1u     ; cascode, switched
 
-* Outside the window the output cascodes are cut off. With only the tail
-* switched, the mirror nodes decay for tens of microseconds and their pA
-* currents walk the held gate by about 1 mV (0.4 nA at 100 nA). The two
-* cascode gates step in opposite directions, so their overlap charges
-* on the gate largely cancel.
+* Outside the window the output cascodes are cut off, NMOS gate to VSS and
+* PMOS gate to VDD. The two gates step in opposite directions, so their
+* overlap charges on the held gate largely cancel.
 xmai   ACQN  ACQ   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ; local inverter
 xmaip  ACQN  ACQ   VDD   VDD  sg13_hv_pmos w=1u l=0.4u   ; local inverter
 xmcnp  CNG   ACQ   VCN   VSS  sg13_hv_nmos w=0.5u l=0.45u ; passes VCN in the window

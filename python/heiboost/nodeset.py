@@ -122,16 +122,9 @@ def operating_point(name, corner, kit, init, circuit):
 
 
 def guesses(point, held):
-    """.nodeset lines for every node voltage of an operating point but the held ones.
-
-    The leakage compensator's own nodes are left out. Its held gate and trim node
-    float in the operating point, and its pA mirror nodes at ss_hot are far from
-    their ss_cold values: with those guesses Newton iteration at ss_cold failed,
-    and without them it converges.
-    """
+    """.nodeset lines for every node voltage of an operating point but the held ones."""
     return [f".nodeset {vector}={value:.6g}" for vector, value in point.items()
-            if vector.startswith("v(") and "#" not in vector and vector not in held
-            and ".xlkg." not in vector]
+            if vector.startswith("v(") and "#" not in vector and vector not in held]
 
 
 def banner(name, purpose):

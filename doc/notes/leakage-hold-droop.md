@@ -8,4 +8,6 @@ by the event.
 
 Fix: outside the window both output cascodes are cut off (NMOS cascode gate to VSS, PMOS
 cascode gate to VDD). Their overlap charges step in opposite directions and largely cancel.
-CSP_OUT then moves 0.2 mV between the end of the window and the event at tt.
+CSP_OUT then moved 0.2 mV between the end of the window and the event at tt. The amplifier
+itself was later kept biased outside the window (see the note on the operating point at
+ss_cold).
