@@ -36,7 +36,7 @@ rtest  tdrive test   50
 * it steps to the rail when released. The leakage compensator's gate is held at VSS, its
 * sink off, which is where the acquisition window leaves it with no DC current on IN.
 .ic v(sat)=0 v(xchan.rst)=0 v(xchan.hold)=0 v(xchan.xfer)=0 v(xchan.tac_rst)=3.3
-+ v(ft_valid)=0 v(pileup)=0 v(xchan.pon)=0 v(xchan.acq)=0 v(xchan.lhold)=0 v(xchan.xlkg.g)=0
++ v(ft_valid)=0 v(pileup)=0 v(xchan.pon)=0 v(xchan.acq)=0 v(xchan.xlkg.g)=0
 
 * output loads
 cout   csp_out 0     2p

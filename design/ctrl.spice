@@ -78,7 +78,7 @@ xmn3 nbot y  vdd  vss sg13_hv_nmos w=0.6u l=0.45u   ; feedback sets the lower tr
 * ============================================================================
 
 .subckt ctrl SAT CLAMP DRIFT RST HOLD XFER TAC_RST FT_VALID PILEUP PON IB_CTL VDD VSS FAST
-+ ACQ LHOLD
++ ACQ
 
 * bias reference and timer sources
 * Each timer source is steered, never switched off, so the mirror stays in
@@ -291,16 +291,7 @@ xnacq   acq_a   pon_n   acq_n  VDD VSS ctrl_nand2
 xiacq   acq_n   acq_i   VDD VSS ctrl_inv
 xnrok   pon_i   acq_i   rst_en VDD VSS ctrl_nor2
 
-* ----------------------------------------------------------------------------
-* Compensator hold
-* ----------------------------------------------------------------------------
-* LHOLD is low only in idle: no SAT, no hold latch, no transfer, flat top,
-* recovery window or PON.
-xntrk   sat_n   hold_n  busy_n  lhold_i VDD VSS ctrl_nand3
-
 xoacq1  acq_i   acq_b   VDD VSS ctrl_inv
 xoacq2  acq_b   ACQ     VDD VSS ctrl_inv nw=1u pw=2u
-xolh1   lhold_i lhold_b VDD VSS ctrl_inv
-xolh2   lhold_b LHOLD   VDD VSS ctrl_inv
 
 .ends ctrl

@@ -2,7 +2,7 @@
 * leakage.spice  Detector leakage compensator on IN
 * ============================================================================
 
-.subckt leakage IN OUT VQ_REP ACQ LHOLD PON VB_FB IB_CTL VDD VSS
+.subckt leakage IN OUT VQ_REP ACQ HOLD PON VB_FB IB_CTL VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -89,7 +89,7 @@ xmcpp  CPG   ACQN  VBC   VDD  sg13_hv_pmos w=1u l=0.4u   ; passes VBC in the win
 xmcpd  CPG   ACQ   VDD   VDD  sg13_hv_pmos w=1u l=0.4u   ; cuts the PMOS cascode outside it
 
 * ----------------------------------------------------------------------------
-* Slow loop, idle only
+* Slow loop, off while the baseline memory holds
 * ----------------------------------------------------------------------------
 * The trim node S moves the floating hold capacitor through C_C, 0.2 % of it
 * (about 1.5 nA over S's range at 100 nA), so with a 20 pA tail the loop
@@ -98,7 +98,7 @@ xmcpd  CPG   ACQ   VDD   VDD  sg13_hv_pmos w=1u l=0.4u   ; cuts the PMOS cascode
 * current, so after power-up the slow loop starts about a millisecond late and
 * the gate holds the window's value until then.
 xmst   ST    PSL   VDD   VDD  sg13_hv_pmos w=1u l=10u    ; pA tail
-xmsw   SP    LHOLD ST    VDD  sg13_hv_pmos w=0.5u l=0.4u ; tail switch, off while held
+xmsw   SP    HOLD  ST    VDD  sg13_hv_pmos w=0.5u l=0.4u ; tail switch, off while the baseline memory holds
 xms1   SD1   VQ_REP SP   SP   sg13_hv_pmos w=2u l=2u     ; replica side, own well
 xms2   S     OUT   SP    SP   sg13_hv_pmos w=2u l=2u     ; CSP output side, own well
 xmsn1  SD1   SD1   VSS   VSS  sg13_hv_nmos w=1u l=4u     ; mirror load
