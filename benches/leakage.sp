@@ -37,8 +37,14 @@ idet   0      det    pulse(0 {10p/10n} {t_event} 1n 1n 9n 1)
 
 .control
 save v(csp_out) v(xchan.vq_rep) v(sat) v(pileup) v(ft_valid) v(tac_out) v(xchan.tac_rst)
-+ v(xchan.rst) v(xchan.pon)
++ v(xchan.rst) v(xchan.pon) v(xchan.acq)
 run
+
+* end of the acquisition window
+let t_acq_end = 0
+meas tran t_acq_end when v(xchan.acq)=half fall=1
+let acq_end_us = 1e6*t_acq_end
+echo "acq_end_us = $&acq_end_us"
 
 * idle level against the replica just before the event
 meas tran idle_out avg v(csp_out) from=98u to=99u

@@ -98,7 +98,11 @@ xmcpd  CPG   ACQ   VDD   VDD  sg13_hv_pmos w=1u l=0.4u   ; cuts the PMOS cascode
 * current, so after power-up the slow loop starts about a millisecond late and
 * the gate holds the window's value until then.
 xmst   ST    PSL   VDD   VDD  sg13_hv_pmos w=1u l=10u    ; pA tail
-xmsw   SP    HOLD  ST    VDD  sg13_hv_pmos w=0.5u l=0.4u ; tail switch, off while the baseline memory holds
+* The tail runs only in idle: the three series switches open while the baseline
+* memory holds, during PON and in the acquisition window.
+xmsw   SP    HOLD  SW2   VDD  sg13_hv_pmos w=0.5u l=0.4u ; tail switch, off while the baseline memory holds
+xmsw2  SW2   ACQ   SW1   VDD  sg13_hv_pmos w=0.5u l=0.4u ; tail switch, off in the window
+xmsw1  SW1   PON   ST    VDD  sg13_hv_pmos w=0.5u l=0.4u ; tail switch, off during PON
 xms1   SD1   VQ_REP SP   SP   sg13_hv_pmos w=2u l=2u     ; replica side, own well
 xms2   S     OUT   SP    SP   sg13_hv_pmos w=2u l=2u     ; CSP output side, own well
 xmsn1  SD1   SD1   VSS   VSS  sg13_hv_nmos w=1u l=4u     ; mirror load

@@ -197,14 +197,16 @@ rises. When PON falls, the control block opens an acquisition window of about 30
 which RST is held off. In the window a degenerated amplifier compares CSP_OUT with the V_Q
 replica and sets the gate of a cascoded NMOS sink on IN, through a PI network on a 10 pF hold
 capacitor, until the sink carries the detector's DC current. When the window closes, the gate
-is held, and in idle a slow loop with a tail of about 20 pA trims it further. The DC feedback
-of the CSP then carries only the rest, a few pA.
+is held, and a slow loop with a tail of about 20 pA, copied from the feedback device, trims it
+whenever the baseline memory is not holding. The DC feedback of the CSP then carries only the
+rest, a few pA. The slow loop starts about 1 ms after power-on, and it can move the sink by
+about 1.5 % of its current, so a larger change of the leakage after power-on needs a new
+power-on.
 
 The sink takes current of the signal's sign, into IN, from 0 to 100 nA. With 100 nA from the
 end of the supply ramp, the idle CSP output sits within 3.3 mV of the V_Q replica at every
 corner, and a 10 pC event at 100 us reads as without leakage (rows ``leakage_idle_shift`` and
-``leakage_event`` in section 4). The acquisition is made once, after power-on, so a leakage that
-changes later is followed only by the slow loop in idle.
+``leakage_event`` in section 4).
 
 The sink's own noise adds to the detector's shot noise. The ENC at tt against the leakage
 current is given in the table below, from copies of the ``noise`` bench (schematic, not run in
