@@ -13,5 +13,6 @@ operating point on its own once the held gate had a path.
 
 Fix: the fast loop's tails are never switched, so its amplifier stays biased (4 uA), and
 only the output cascodes that reach the held gate are switched with ACQ. The fixture holds
-ACQ and LHOLD low and the gate at VSS, and `make nodeset` writes guesses for the
-compensator's nodes too. The channel then finds its operating point at ss_cold.
+ACQ low and the gate at VSS (HOLD is held low with the other control lines), and `make
+nodeset` writes guesses for the compensator's nodes too. The channel then finds its operating
+point at ss_cold.

@@ -4,7 +4,7 @@ Figure before: the compensator of attempt 1 is not in the channel, because the f
 found no operating point at ss_cold once it was merged with the fast-reset mode.
 
 Change: the same compensator on the channel with the fast-reset mode. The fixture holds ACQ
-and LHOLD low and the compensator's gate at VSS for the operating point (sink off, as the
+and the slow loop's hold line (LHOLD, later HOLD) low and the compensator's gate at VSS for the operating point (sink off, as the
 window leaves it with no DC current on IN). The fast loop's tails are no longer switched:
 its amplifier stays biased (4 uA) and only the output cascodes that reach the held gate are
 switched with ACQ.
