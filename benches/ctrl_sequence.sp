@@ -28,7 +28,7 @@ vclamp  clamp   0   pulse(0 {vdd} 82.5u 5n 5n 1u  200u)
 * Device under test
 * ============================================================================
 
-xctrl   sat clamp drift rst hold xfer tac_rst ft_valid pileup pon ib_ctl vdd 0 0 acq ctrl
+xctrl   sat clamp drift rst hold xfer tac_rst ft_valid pileup pon ib_ctl vdd 0 0 ctrl
 
 crst    rst      0  100f
 chold   hold     0  100f

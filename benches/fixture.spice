@@ -33,10 +33,9 @@ rtest  tdrive test   50
 * lines are held at their idle levels for the operating point only (.ic, no uic), which is
 * the idle state that the control logic holds, and are released when the transient starts.
 * TAC_RST is held at 3.3 V, a logic high at every corner, so at the 3.0 V and 3.6 V corners
-* it steps to the rail when released. The leakage compensator's gate is held at VSS, its
-* sink off, which is where the acquisition window leaves it with no DC current on IN.
+* it steps to the rail when released.
 .ic v(sat)=0 v(xchan.rst)=0 v(xchan.hold)=0 v(xchan.xfer)=0 v(xchan.tac_rst)=3.3
-+ v(ft_valid)=0 v(pileup)=0 v(xchan.pon)=0 v(xchan.acq)=0 v(xchan.xlkg.g)=0
++ v(ft_valid)=0 v(pileup)=0 v(xchan.pon)=0
 
 * output loads
 cout   csp_out 0     2p

@@ -27,7 +27,7 @@ xbias  ibias ib_csp ib_cmp ib_tac ib_ctl vref_in vref_tac vtac_low vq_rep vb_lpf
 xcsp   in    sink   amp_out sum rst clamp 0 vref_in vsw_fb vb_fb ib_csp vdd 0 0 csp
 xcmp   out   vq_rep sat ib_cmp vdd 0 0 comparator
 xbl    out   sum    x hold xfer drift vb_lpf vdd 0 baseline
-xctl   sat   clamp  drift rst hold xfer tac_rst ft_valid pileup 0 ib_ctl vdd 0 0 acq ctrl
+xctl   sat   clamp  drift rst hold xfer tac_rst ft_valid pileup 0 ib_ctl vdd 0 0 ctrl
 xtac   sum   tac_out tac_rst vref_tac vtac_low ib_tac vdd 0 tac
 cout   out   0      2p
 ctac   tac_out 0    2p

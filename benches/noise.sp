@@ -20,11 +20,7 @@ xcmp   csp_out vq_rep sat ib_cmp vdd 0 0 comparator
 xbl    csp_out sum x hold xfer drift vb_lpf vdd 0 baseline
 xtac   sum tac_out tac_rst vref_tac vtac_low ib_tac vdd 0 tac
 xctest in     test   cap_cmim w=25.8u l=25.8u
-xmctl  ib_ctl ib_ctl vdd   vdd  sg13_hv_pmos w=2u l=4u
-
-* leakage compensator held cleared (PON high), so its sink carries no current, as
-* after an acquisition with no leakage
-xlkg   in     csp_out vq_rep 0 0 vdd vb_fb ib_ctl vdd 0 leakage
+rctlib ib_ctl vdd    1
 vrst   rst    0      0
 vhold  hold   0      0
 vxfer  xfer   0      0

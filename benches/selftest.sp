@@ -73,7 +73,7 @@ rdb    done_b_v 0    1meg
 
 * idle state of the channel's control lines for the operating point, as in the fixture
 .ic v(sat)=0 v(xchan.rst)=0 v(xchan.hold)=0 v(xchan.xfer)=0 v(xchan.tac_rst)=3.3
-+ v(ft_valid)=0 v(pileup)=0 v(xchan.pon)=0 v(xchan.acq)=0 v(xchan.xlkg.g)=0
++ v(ft_valid)=0 v(pileup)=0 v(xchan.pon)=0
 
 * steps of 5 ns at most while the sequencer runs
 .tran 5n 14u

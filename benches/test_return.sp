@@ -34,7 +34,7 @@ xtd    drv       test   iref vdd 0  test_driver
 
 * idle state of the channel's control lines for the operating point, as in the fixture
 .ic v(sat)=0 v(xchan.rst)=0 v(xchan.hold)=0 v(xchan.xfer)=0 v(xchan.tac_rst)=3.3
-+ v(ft_valid)=0 v(pileup)=0 v(xchan.pon)=0 v(xchan.acq)=0 v(xchan.xlkg.g)=0
++ v(ft_valid)=0 v(pileup)=0 v(xchan.pon)=0
 
 * steps of up to 1 us once the event is over
 .tran 1u 2m

@@ -78,7 +78,6 @@ xmn3 nbot y  vdd  vss sg13_hv_nmos w=0.6u l=0.45u   ; feedback sets the lower tr
 * ============================================================================
 
 .subckt ctrl SAT CLAMP DRIFT RST HOLD XFER TAC_RST FT_VALID PILEUP PON IB_CTL VDD VSS FAST
-+ ACQ
 
 * bias reference and timer sources
 * Each timer source is steered, never switched off, so the mirror stays in
@@ -243,7 +242,7 @@ xmdup   dly     tac_low VDD VDD sg13_hv_pmos w=1u   l=0.4u   ; fast reset of the
 xmddn   dly     tac_low VSS VSS sg13_hv_nmos w=0.3u l=8u     ; slow fall sets the lag
 xcd     dly     VSS     cap_cmim w=9u l=9u                   ; 120 fF delay load
 xidly   dly     tac_gone VDD VSS ctrl_inv
-xnrst   sat_b   tac_gone rst_en rst_n VDD VSS ctrl_nand3  ; no reset during PON or the leakage window
+xnrst   sat_b   tac_gone pon_n rst_n VDD VSS ctrl_nand3  ; no reset during PON
 
 * ============================================================================
 * Output drivers
@@ -266,32 +265,5 @@ xorst   rst_n   RST     VDD VSS ctrl_inv nw=2u pw=4u
 
 xopile1 pile_q  pile_b  VDD VSS ctrl_inv
 xopile2 pile_b  PILEUP  VDD VSS ctrl_inv nw=2u pw=4u
-
-* ============================================================================
-* Leakage acquisition
-* ============================================================================
-
-* ----------------------------------------------------------------------------
-* Acquisition window after PON
-* ----------------------------------------------------------------------------
-* The ramp is held empty during PON and charges from a fifth of a timer source
-* when PON falls, so ACQ is high for about 30 us after PON. RST is held off
-* meanwhile, because the compensator's fast loop needs CSP_OUT free to move.
-* At ss_cold and 100 nA the loop's tail takes about 25 us, and a window closed
-* on it leaves CSP_OUT drifting 40 mV low by the first event.
-xmao1   aramp   IB_CTL astack1 VDD sg13_hv_pmos w=2u l=4u  ; stack of five timer units, about 0.2 uA
-xmao2   astack1 IB_CTL astack2 VDD sg13_hv_pmos w=2u l=4u  ; unit
-xmao3   astack2 IB_CTL astack3 VDD sg13_hv_pmos w=2u l=4u  ; unit
-xmao4   astack3 IB_CTL astack4 VDD sg13_hv_pmos w=2u l=4u  ; unit
-xmao5   astack4 IB_CTL VDD     VDD sg13_hv_pmos w=2u l=4u  ; unit
-xmadis  aramp   pon_i  VSS     VSS sg13_hv_nmos w=1u l=0.45u ; ramp held empty during PON
-xca     aramp   VSS    cap_cmim w=60u l=60u                ; 5.4 pF for about 30 us
-xiat1   aramp   acq_a   VDD VSS ctrl_inv nw=0.5u nl=2u pw=1.5u pl=2u
-xnacq   acq_a   pon_n   acq_n  VDD VSS ctrl_nand2
-xiacq   acq_n   acq_i   VDD VSS ctrl_inv
-xnrok   pon_i   acq_i   rst_en VDD VSS ctrl_nor2
-
-xoacq1  acq_i   acq_b   VDD VSS ctrl_inv
-xoacq2  acq_b   ACQ     VDD VSS ctrl_inv nw=1u pw=2u
 
 .ends ctrl

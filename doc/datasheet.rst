@@ -31,7 +31,6 @@ Features:
   process
 - residual charge of up to 0.56 pC on C_F rejected to 0.12 % or better
 - dead time after 20 pC of about 9 us, and about 4.5 us in the fast-reset mode
-- detector leakage of 0 to 100 nA into IN taken by a compensator acquired after power-on
 - ENC of 114 to 138 e rms with a 4 pF detector and CR-(RC)^4 shaping of 1 us (from .noise)
 - 1.5 mW at 3.3 V
 - self-test of the whole reset path from a 20 MHz clock, with a slow return of the test step
@@ -93,7 +92,6 @@ VDDD                            1.08 to 1.32 V                 self-test logic
 Temperature                     -20 to 85 C
 IBIAS                           10 uA                          from a source with 1 Gohm or more
 Detector                        4 pF behind 50 ohm             ENC against capacitance in section 5
-Detector leakage                0 to 100 nA into IN            acquired after power-on, section 6.2
 Event charge                    2 to 20 pC                     above 20 pC the TAC clips and PILEUP is set
 CSP_OUT and TAC_OUT load        2 pF each
 IN during an event in range     above VDD at 3.0 V             about 3.2 V at 20 pC from the model's C_IN
@@ -188,38 +186,6 @@ The self-test and the channel model use the default mode. The mode's rows are in
 (``fast_dead_time``, ``fast_landing``, ``fast_landing_mismatch``, ``fast_channel`` and
 ``fast_inl``), each taken from a second event inside the ``deadtime`` and ``linearity``
 transients.
-
-6.2 Power-on and leakage acquisition
-------------------------------------
-
-The power-on one-shot (PON) holds the CSP in its power-on state for 25 to 32 us after the supply
-rises. When PON falls, the control block opens an acquisition window of about 30 us, during
-which RST is held off. In the window a degenerated amplifier compares CSP_OUT with the V_Q
-replica and sets the gate of a cascoded NMOS sink on IN, through a PI network on a 10 pF hold
-capacitor, until the sink carries the detector's DC current. When the window closes, the gate
-is held, and a slow loop with a tail of about 20 pA, copied from the feedback device, trims it
-whenever the baseline memory is not holding. The DC feedback of the CSP then carries only the
-rest, a few pA. The slow loop starts about 1 ms after power-on, and it can move the sink by
-about 1.5 % of its current, so a larger change of the leakage after power-on needs a new
-power-on.
-
-The sink takes current of the signal's sign, into IN, from 0 to 100 nA. With 100 nA from the
-end of the supply ramp, the idle CSP output sits within 3.3 mV of the V_Q replica at every
-corner, and a 10 pC event at 100 us reads as without leakage (rows ``leakage_idle_shift`` and
-``leakage_event`` in section 4).
-
-The sink's own noise adds to the detector's shot noise. The ENC at tt against the leakage
-current is given in the table below, from copies of the ``noise`` bench (schematic, not run in
-CI), with the detector's shot noise as a noise current and a copy of the compensator's sink set
-for that current.
-
-====================== ============== ====================================
-Leakage                ENC            of which the detector's shot noise
-====================== ============== ====================================
-0 nA                   123 e rms      (``noise``, section 4)
-10 nA                  660 e rms      488 e rms
-100 nA                 1713 e rms     1498 e rms
-====================== ============== ====================================
 
 7. Self-test
 ============

@@ -275,12 +275,11 @@ revision. Figures name their bench and come from the schematic blocks with the e
        18 mV in 20 us and 20 nA holds SAT and PILEUP high in idle (``startup`` with a DC
        current into the detector node).
      - serious
-     - A compensator for 0 to 100 nA on IN: a cascoded, degenerated NMOS sink with a held
-       gate, acquired by a fast loop after power-on and trimmed by a slow loop while the
-       baseline memory does not hold. Its fast amplifier stays biased outside the window, which
-       the channel's operating point at ss_cold needed (design-failure note "No operating point
-       at ss_cold with the compensator", attempt records ``leakage_compensator-1`` and ``-2``).
-     - ``leakage_idle_shift`` and ``leakage_event`` at every corner; ``startup`` keeps its rows.
+     - A compensator for 0 to 100 nA on IN, acquired after power-on. Designed and measured
+       (idle within 0.1 to 5.7 mV of V_Q with 100 nA at the corners run), but merged with the
+       fast-reset mode the channel found no operating point at ss_cold, so it is not yet in
+       the channel (design-failure note "Leakage compensator not yet in the channel").
+     - Open: ``leakage_compensator`` in ``signoff/pending``.
    * - R21
      - IBIAS carries only the bias block's 0.6 pF, which limits the time step at ngspice's
        default trtol.
@@ -303,9 +302,9 @@ revision. Figures name their bench and come from the schematic blocks with the e
      - The compensator cannot be acquired during the power-on one-shot, because the power-on
        switch carries the leakage into the level-shift follower.
      - serious
-     - Acquisition in a window of about 30 us of its own after PON, with RST held off (control
-       block, "Leakage acquisition").
-     - ``leakage`` rows, which power up with 100 nA from the end of the supply ramp.
+     - Acquisition in a window of its own after PON, with RST held off. Designed with the
+       compensator (R20).
+     - Open with R20.
    * - R24
      - An anodic IN that follows VDD carries the supply's noise.
      - serious

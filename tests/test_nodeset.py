@@ -60,30 +60,3 @@ def test_bench_circuit_without_title_or_control(tmp_path):
     body = nodeset.deck_body(deck)
     assert "title" not in body and ".control" not in body and "run" not in body
     assert "r1 a 0 1k" in body and "c1 a 0 1p" in body and ".end\n" not in body
-
-
-LADDER = """
-.subckt ladder top mid_out vss
-xr1 top tap1 vss rhigh w=1u l=30u
-xr2 tap1 tap2 vss rhigh w=1u l=30u
-xr3 tap2 vss vss rhigh w=1u l=30u
-xc1 tap2 vss cap_cmim w=5u l=5u
-xm1 mid_out tap1 vss vss sg13_hv_nmos w=1u l=1u
-.ends ladder
-"""
-
-
-def test_nodes_between_resistors_only_get_no_guess():
-    top = "vdd vdd 0 3.3\nxl vdd out 0 ladder\nvfast fast 0 0\ncl out 0 1p\n"
-    skipped = nodeset.resistor_only_nodes([LADDER], top)
-    # tap1 drives a gate and tap2 has a capacitor; the supply node has only a source
-    # and a resistor, and fast only a source
-    assert skipped == {"vdd", "fast"}
-
-
-def test_first_definition_of_a_subcircuit_wins():
-    other = LADDER.replace("xc1 tap2 vss cap_cmim w=5u l=5u", "")
-    skipped = nodeset.resistor_only_nodes([LADDER, other], "xl a b 0 ladder\nca a 0 1p\n")
-    assert "xl.tap2" not in skipped
-    skipped = nodeset.resistor_only_nodes([other, LADDER], "xl a b 0 ladder\nca a 0 1p\n")
-    assert "xl.tap2" in skipped

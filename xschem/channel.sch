@@ -100,15 +100,3 @@ C {lab_pin.sym} 880 100 0 0 {name=l57 sig_type=std_logic lab=IB_TAC}
 C {lab_pin.sym} 1120 20 0 1 {name=l58 sig_type=std_logic lab=TAC_OUT}
 C {lab_pin.sym} 1120 40 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 60 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 500 0 1 {name=l140 sig_type=std_logic lab=ACQ}
-C {leakage.sym} 0 600 0 0 {name=xlkg}
-C {lab_pin.sym} -120 620 0 0 {name=l142 sig_type=std_logic lab=CSP_OUT}
-C {lab_pin.sym} -120 640 0 0 {name=l143 sig_type=std_logic lab=VQ_REP}
-C {lab_pin.sym} -120 660 0 0 {name=l144 sig_type=std_logic lab=ACQ}
-C {lab_pin.sym} -120 680 0 0 {name=l145 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} -120 700 0 0 {name=l146 sig_type=std_logic lab=PON}
-C {lab_pin.sym} -120 720 0 0 {name=l147 sig_type=std_logic lab=VB_FB}
-C {lab_pin.sym} -120 740 0 0 {name=l148 sig_type=std_logic lab=IB_CTL}
-C {lab_pin.sym} 120 620 0 1 {name=l149 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 120 640 0 1 {name=l150 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 120 660 0 1 {name=l151 sig_type=std_logic lab=VSS}

@@ -25,7 +25,6 @@ BLOCKS = {
     "tac":        (["tac"], {"SUM", "TAC_RST", "VREF_TAC", "VTAC_LOW", "IB_TAC"}),
     "ctrl":       (["ctrl"], {"SAT", "CLAMP", "DRIFT", "IB_CTL", "FAST"}),
     "bias":       (["bias"], {"IBIAS", "PON"}),
-    "leakage":    (["leakage"], {"OUT", "VQ_REP", "ACQ", "HOLD", "PON", "VB_FB", "IB_CTL"}),
 }
 
 PITCH = 20

@@ -49,14 +49,8 @@ def corners():
 
 
 def options():
-    """The benches' simulator options, on Sparse.
-
-    KLU found the matrix singular at an internal node of a resistor of the drawn core
-    in this deck's operating point at ss_hot, from the tt guesses; the benches, which
-    start from the corner's own guesses, run on KLU.
-    """
     config = tomllib.loads((ROOT / "signoff" / "heiboost.toml").read_text())
-    return " ".join(word for word in config["spice"]["options"].split() if word != "klu")
+    return config["spice"]["options"]
 
 
 def header(corner, kit):
@@ -127,75 +121,10 @@ def operating_point(name, corner, kit, init, circuit):
     return read_raw(raw)
 
 
-def guesses(point, held, skipped=frozenset()):
-    """.nodeset lines for every node voltage of an operating point but the held and skipped ones."""
+def guesses(point, held):
+    """.nodeset lines for every node voltage of an operating point but the held ones."""
     return [f".nodeset {vector}={value:.6g}" for vector, value in point.items()
-            if vector.startswith("v(") and "#" not in vector and vector not in held
-            and vector[2:-1] not in skipped]
-
-
-# ----------------------------------------------------------------------------
-# Nodes that KLU cannot guess
-# ----------------------------------------------------------------------------
-# KLU builds its matrix once and cannot add the element that a .nodeset needs
-# on a node that touches only the terminals of the kit's resistors (they are
-# OSDI devices) or only voltage sources, such as the taps of a ladder. Those
-# nodes follow their neighbours anyway, so they get no guess.
-RESISTORS = {"rhigh", "rppd", "rsil"}
-
-
-def cards(text):
-    """Element and .subckt cards of a netlist, continuation lines joined, lower case."""
-    text = re.sub(r"\n\+", " ", text.lower())
-    lines = [line.split(";")[0].strip() for line in text.split("\n")]
-    return [line for line in lines if line and not line.startswith("*")]
-
-
-def subcircuits(texts):
-    """{name: (ports, [(element, nodes, model)])}; the first definition of a name wins."""
-    found = {}
-    for text in texts:
-        current = None
-        for line in cards(text):
-            words = [word for word in line.split() if "=" not in word]
-            if words[0] == ".subckt":
-                current = (words[2:], []) if words[1] not in found else None
-                if current:
-                    found[words[1]] = current
-            elif words[0] == ".ends":
-                current = None
-            elif current is not None and words[0][0] in "xrcvi":
-                current[1].append(element(words))
-    return found
-
-
-def element(words):
-    """(name, nodes, model) of an element card without its parameters."""
-    if words[0][0] == "x":
-        return words[0], words[1:-1], words[-1]
-    return words[0], words[1:3], words[0][0]
-
-
-def resistor_only_nodes(texts, top):
-    """Flat names of the nodes that touch no device but a kit resistor or a source."""
-    library = subcircuits(texts)
-    touched = {}
-
-    def visit(elements, prefix, mapping):
-        for name, nodes, model in elements:
-            flat = [mapping.get(node, prefix + node) for node in nodes]
-            if model in library:
-                ports, inner = library[model]
-                visit(inner, f"{prefix}{name}.", dict(zip(ports, flat)))
-                continue
-            for index, node in enumerate(flat):
-                passive = (model in RESISTORS and index < 2) or model == "v"
-                touched.setdefault(node, set()).add("passive" if passive else "device")
-
-    visit([element(words) for words in ([w for w in line.split() if "=" not in w]
-                                        for line in cards(top))
-           if words[0][0] in "xrcvi"], "", {})
-    return {node for node, kinds in touched.items() if kinds == {"passive"}}
+            if vector.startswith("v(") and "#" not in vector and vector not in held]
 
 
 def banner(name, purpose):
@@ -222,13 +151,10 @@ def main():
     out = banner("nodeset.spice", "Operating-point guesses for the channel benches")
     out.append("* Node voltages of the fixture's own operating point, chosen by the supply.")
     held = held_nodes(FIXTURE)
-    netlists = [EXTRACTED.read_text(), (ROOT / "build" / "channel.spice").read_text()]
-    netlists += [path.read_text() for path in sorted((ROOT / "design").glob("*.spice"))]
-    skipped = resistor_only_nodes(netlists, FIXTURE.read_text())
     found = {}
     for name in FIRST_TO_SOLVE:
         found[name] = guesses(operating_point(name, table[name], kit, init, f".include {FIXTURE}"),
-                              held, skipped)
+                              held)
         print(f"nodeset: {len(found[name])} node voltages of the fixture at {name}")
         if name == "tt":
             # The other corners start from the tt guesses.
@@ -243,8 +169,7 @@ def main():
     # the deck leaves the blocks to the configuration's cells: take them from the netlist
     blocks = f".include {ROOT / 'build' / 'channel.spice'}\n"
     point = operating_point("csp_range_tt", table["tt"], kit, init, blocks + deck_body(RANGE_DECK))
-    lines = guesses(point, held_nodes(RANGE_DECK),
-                    resistor_only_nodes(netlists, deck_body(RANGE_DECK)))
+    lines = guesses(point, held_nodes(RANGE_DECK))
     print(f"nodeset: {len(lines)} node voltages of csp_range at tt")
     RANGE_OUTPUT.write_text("\n".join(
         banner("nodeset_csp_range.spice", "Operating-point guesses for csp_range") +

@@ -197,8 +197,7 @@ The channel contains the blocks below, one file each.
 | comparator | `design/comparator.spice` | replica op-amp buffer, 66-unit release ladder with the tap switched by FAST, trip tap pulled down by a supply-dependent current, trip and release comparators, set-reset latch |
 | baseline | `design/baseline.spice` | long-channel PMOS pseudo-resistor with a replica level shifter, C_LPF, hold and transfer switches, DRIFT window |
 | TAC | `design/tac.spice` | two-stage Miller integrator, C_TAC = 10 pF, reset to a 0.3 V offset |
-| ctrl | `design/ctrl.spice` | phase logic in 3.3 V transistors, TAC reset latch, timers on cap_cmim, reset-width timer, PILEUP latch, power-on one-shot, leakage acquisition window |
-| leakage compensator | `design/leakage.spice` | cascoded, degenerated NMOS sink on IN with a held gate on 10 pF, fast degenerated loop in the acquisition window, slow pA loop in idle |
+| ctrl | `design/ctrl.spice` | phase logic in 3.3 V transistors, TAC reset latch, timers on cap_cmim, reset-width timer, PILEUP latch, power-on one-shot |
 | bias | `design/bias.spice` | block currents and references from IBIAS = 10 uA, VREF_IN filtered over about 35 ms and bypassed during power-on |
 | SAT level shifter | `design/shift_down.spice` | thick-oxide inverter on VDDD, then a thin-oxide inverter |
 | TEST_DRV level shifter | `design/shift_up.spice` | cross-coupled latch with thick-oxide pull-downs driven from VDDD, output inverter |

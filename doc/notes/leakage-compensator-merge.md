@@ -1,4 +1,4 @@
-# Leakage compensator merged with the fast-reset mode
+# Leakage compensator not yet in the channel
 
 A detector leakage compensator was designed for 0 to 100 nA into IN: a cascoded NMOS sink on
 IN (n+ drain, about 2 fF) with 1 Mohm of source degeneration, its gate held on 10 pF behind
@@ -20,8 +20,5 @@ Merged with the fast-reset mode, the channel found no operating point at ss_cold
 guess (`make nodeset`; transient operating point stopped at node ibias). Each of the FAST
 comparator (the switched release taps) and the control block with the over-range timer
 stopped it on its own when added to the compensator, while the compensator with the FAST
-sink reference alone converged. The compensator was therefore kept out of the channel until
-the operating point held at every corner.
-
-Fix: see the note on the operating point at ss_cold. The fast loop's amplifier now stays
-biased outside the window, and the compensator is in the channel.
+sink reference alone converged. The compensator therefore stays out of the channel until
+the operating point holds at every corner, and the leakage bench and its rows wait for it.
