@@ -214,3 +214,29 @@ corner, before the fast-reset mode was merged (at the four locked corners those 
 sign-off run of this revision agree within 1 fC): the trip is 1.631 pC at tt_high_wcs and 1.663 pC at ss_hot_high_wcs against 1.6 pC.
 Both cases join ``crossing_csp_trip``. The whole ``make crossings`` was not run on this
 revision.
+
+5. Detector leakage of 20 nA
+============================
+
+The channel with the leakage compensator of attempt record leakage_compensator-2, which is not
+in the channel of this revision, was run once outside CI with 20 nA into the detector node
+from the end of the supply ramp, at tt and ss_hot (schematic blocks with the extracted core,
+one run a corner, on copies of its ``leakage`` bench with the current set to 20 nA and with a
+20 pC event at 100 us in place of 10 pC; the dead time and the landing are measured as in
+``deadtime``, against the idle level before the event). The figures are given in the table
+below, beside those of the same design's benches without leakage.
+
+==================================== =========== =========== ==================================
+Figure                               tt          ss_hot      without leakage (tt, ss_hot)
+==================================== =========== =========== ==================================
+idle CSP_OUT against the V_Q replica 2.9 mV      7.6 mV      (``leakage`` at 100 nA: 1.6, 1.0 mV)
+10 pC event, TAC flat top            0.9995 V    0.9206 V    0.9994 V, 0.9205 V (``channel``)
+dead time after 20 pC                8.90 us     9.14 us     8.90 us, 9.13 us (``deadtime``)
+landing 1 us after the reset         +1.3 mV     +4.1 mV     -1.3 mV, -3.5 mV (``deadtime``)
+==================================== =========== =========== ==================================
+
+The idle shift at 20 nA is larger than at 100 nA because the sink's transconductance, and with
+it the acquisition loop's gain, falls with its current. The ``residual`` figures with 20 nA
+were not run: a copy of the fixture that acquires the compensator in the operating point (ACQ
+held high) found no operating point at tt for seven of ten mismatch samples, and a power-up
+copy of the residual sequence, about 300 us after the acquisition window, was not built.

@@ -275,10 +275,13 @@ Item                         Reason
 ``ci_budget``                the whole CI run took 117.9 core-minutes against 60 (README section 1.5)
 ``crossing_csp_trip``        at the crossing ff, 3.0 V, 85 C the CSP trip is 1.16 pC against 1.2 pC, and at
                              3.6 V with wcs capacitors 1.63 to 1.66 pC against 1.6 pC
-``leakage_compensator``      a detector-leakage compensator for 0 to 100 nA is designed but not yet in the
-                             channel, because merged with the fast-reset mode the channel found no
-                             operating point at ss_cold
-``input_pad``                the kit's analog pad is not yet in the benches (section 3)
+``leakage_compensator``      a detector-leakage compensator for 0 to 100 nA met the leakage rows at every
+                             corner in the channel, but the run with it took 132 core-minutes against the
+                             ceiling of 120, so it is not in the channel (two recorded attempts)
+``input_pad``                the kit's analog pad is not yet in the benches (section 3). The second of two
+                             recorded attempts, a source into IN in the leakage compensator, met the
+                             ``deadtime`` rows with the pad at every corner, but ``startup`` drifted 6.6 mV
+                             at ss_hot and the channel found no operating point at ss_cold.
 ============================ ===============================================================================
 
 The channel therefore takes no detector leakage yet: the DC feedback carries about 20 pA, and
@@ -286,6 +289,6 @@ The channel therefore takes no detector leakage yet: the DC feedback carries abo
 
 The four planted faults are caught in that run, each by the row named: the TAC capacitor drawn
 77.4 um square instead of 81.6 um (``channel_tt``), the baseline memory capacitor drawn 10 %
-small (``model_residual``), one TAC sink unit's gate on its drain track in the layout (LVS of
-``csp_core``) and the upper window edge compared with < instead of <= in the sequencer
+small (``model_residual_tt``, the model's residual row at tt), one TAC sink unit's gate on its
+drain track in the layout (LVS of ``csp_core``) and the upper window edge compared with < instead of <= in the sequencer
 (``seq_bench``).

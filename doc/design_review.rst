@@ -275,10 +275,11 @@ revision. Figures name their bench and come from the schematic blocks with the e
        18 mV in 20 us and 20 nA holds SAT and PILEUP high in idle (``startup`` with a DC
        current into the detector node).
      - serious
-     - A compensator for 0 to 100 nA on IN, acquired after power-on. Designed and measured
-       (idle within 0.1 to 5.7 mV of V_Q with 100 nA at the corners run), but merged with the
-       fast-reset mode the channel found no operating point at ss_cold, so it is not yet in
-       the channel (design-failure note "Leakage compensator not yet in the channel").
+     - A compensator for 0 to 100 nA on IN, acquired after power-on. With its fast amplifier
+       biased outside the window the merged channel found its operating point at ss_cold and
+       the leakage rows were met at every corner (idle within 0.01 to 3.3 mV of V_Q with
+       100 nA), but the whole run with it took 132 core-minutes, over the ceiling of 120, so it
+       is not in the channel (attempt records ``leakage_compensator-1`` and ``-2``).
      - Open: ``leakage_compensator`` in ``signoff/pending``.
    * - R21
      - IBIAS carries only the bias block's 0.6 pF, which limits the time step at ngspice's
@@ -294,9 +295,10 @@ revision. Figures name their bench and come from the schematic blocks with the e
        event and a pile-up go unflagged.
      - serious
      - A reset-width timer in ``ctrl`` sets PILEUP when SAT lasts longer than 9.9 to 12.5 us
-       (half that in FAST). It flags the pile-up with the pad at ss_cold; a single 40 pC
-       event needs a detector of the pad's conduction, not yet built (attempt record
-       ``overrange_flag_40pc-1``).
+       (half that in FAST). It flags the pile-up with the pad at ss_cold. A detector on a
+       capacitive tap of IN flagged a single 40 pC event and the pile-up with the pad at tt,
+       ss_hot and ss_cold, but is not in the channel while the pad is not (attempt records
+       ``overrange_flag_40pc-1`` and ``-2``).
      - ``overrange`` rows without the pad; open with it (``input_pad``).
    * - R23
      - The compensator cannot be acquired during the power-on one-shot, because the power-on
@@ -321,8 +323,10 @@ revision. Figures name their bench and come from the schematic blocks with the e
        ff_cold.
      - serious
      - The pad leaks 0.14 nA out of IN at tt and 0.5 nA at ss_hot, which sets CSP_OUT 57 to
-       150 mV above V_Q, so a 20 pC reset lands 58 mV low. The pad waits for a compensator
-       that can also return current (design-failure note "The kit's analog pad on IN").
+       150 mV above V_Q, so a 20 pC reset lands 58 mV low. A source into IN in the
+       compensator met the ``deadtime`` rows with the pad at every corner, but ``startup``
+       drifted 6.6 mV at ss_hot and the channel found no operating point at ss_cold (attempt
+       record ``input_pad-2``).
      - Open: ``input_pad`` in ``signoff/pending``.
    * - R27
      - The trip leans on the supply to offset C_F: 1.16 pC at ff, 3.0 V, 85 C with bcs

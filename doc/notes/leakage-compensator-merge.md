@@ -22,3 +22,9 @@ comparator (the switched release taps) and the control block with the over-range
 stopped it on its own when added to the compensator, while the compensator with the FAST
 sink reference alone converged. The compensator therefore stays out of the channel until
 the operating point holds at every corner, and the leakage bench and its rows wait for it.
+
+A second merge made the channel's operating point at ss_cold converge, by keeping the fast
+loop's amplifier biased outside the window (see the note on the operating point at ss_cold),
+and met the leakage rows at every corner, but the whole run then passed its ceiling of 120
+core-minutes. The compensator therefore stays out of the channel (attempt record
+leakage_compensator-2).

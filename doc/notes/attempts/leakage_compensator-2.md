@@ -10,7 +10,8 @@ its amplifier stays biased (4 uA) and only the output cascodes that reach the he
 switched with ACQ.
 
 Result (`leakage`, 100 nA from the end of the supply ramp, event at 100 us, schematic, one
-run a corner on this revision): met at every corner, see the table below.
+run a corner, before the slow loop's hold line was changed): met at every corner, see the
+table below.
 
 | Corner | idle shift | 10 pC event |
 |---|---|---|
@@ -18,6 +19,18 @@ run a corner on this revision): met at every corner, see the table below.
 | ss_hot | 0.98 mV | 0.9204 V |
 | ss_cold | 0.01 mV | 0.9338 V |
 | ff_cold | 3.27 mV | 1.0895 V |
+
+With the compensator held cleared on IN, `noise` at tt read 122.6 e. The ENC at tt against
+the leakage current, from copies of `noise` with the detector's shot noise as a noise current
+and a copy of the compensator's sink set for that current (not run in CI), is given in the
+table below. The sink adds less noise than the detector itself, as the plan allows.
+
+| Leakage | ENC | of which the detector's shot noise |
+|---|---|---|
+| 0 nA | 122.6 e | |
+| 10 nA | 660 e | 488 e |
+| 20 nA | | 679 e |
+| 100 nA | 1713 e | 1498 e |
 
 Analysis of the operating point at ss_cold (ss models, 3.0 V, -20 C), on copies of the
 `channel` run with `op` alone, with the tails still switched:
@@ -39,4 +52,15 @@ cascoded mirrors and the output stage's inner nodes left to leakage) and its slo
 stopped Newton iteration. With the tails always on, the compensator alone converges by gmin
 stepping and the channel at ss_cold finds its operating point (`channel` met every row there).
 
-Kept.
+The hold line of the slow loop was then moved from its own gate logic in the control block to
+HOLD, and with `leakage` stopping at ff_cold two switches on PON and ACQ were added in series
+with the slow loop's tail. A clean-clone CI run of that design on KLU (revision 953b8f9) ended in
+SIGNOFF FAIL: every fixture bench at tt found no operating point (gmin stepping failed, and the
+transient operating point found an internal node of a resistor of the drawn core singular),
+`noise` converged only by the transient fallback at three corners (ENC 3,135 e at ss_hot),
+and the run took 132.3 core-minutes (7,892 s user and 45 s system), over the ceiling of 120.
+By bench, `gain` took 30.8 against 25.3 before, `startup` 7.7 against 4.2 and `leakage` 6.8.
+
+Not kept: the compensator is not in the channel of this revision. Its device count alone adds
+about 16 % to every channel bench, so it can land only with a cheaper compensator (fewer
+devices in the fast loop and its bias) or a saving elsewhere in the run.
