@@ -11,3 +11,5 @@ cascode gate to VDD). Their overlap charges step in opposite directions and larg
 CSP_OUT then moved 0.2 mV between the end of the window and the event at tt. The amplifier
 itself was later kept biased outside the window (see the note on the operating point at
 ss_cold).
+
+The compensator is not in the channel of this revision (attempt record leakage_compensator-2).

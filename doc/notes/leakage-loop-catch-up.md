@@ -10,3 +10,5 @@ Fix: the trim node follows the hold capacitor, not the gate, and is 1 pF. The pa
 degenerated to about 8 uS with 2 uA a side and R_Z is 0.3 Mohm, so R_Z C_H is 3 us and the
 hold capacitor slews at 0.2 V/us. At 100 nA CSP_OUT now dips 0.29 V and is within 1 mV of
 the replica 15 us after PON.
+
+The compensator is not in the channel of this revision (attempt record leakage_compensator-2).

@@ -9,3 +9,5 @@ the input.
 Fix: every mirror of the fast loop is a low-voltage cascode mirror (NMOS cascodes on a 0.9 V
 diode, PMOS cascodes on VDD - 1.3 V), so both output branches see the drain voltages of their
 diodes, and the gate still falls to about 0.2 V at tt.
+
+The compensator is not in the channel of this revision (attempt record leakage_compensator-2).

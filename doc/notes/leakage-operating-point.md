@@ -16,3 +16,5 @@ only the output cascodes that reach the held gate are switched with ACQ. The fix
 ACQ low and the gate at VSS (HOLD is held low with the other control lines), and `make
 nodeset` writes guesses for the compensator's nodes too. The channel then finds its operating
 point at ss_cold.
+
+The compensator is not in the channel of this revision (attempt record leakage_compensator-2).

@@ -9,3 +9,5 @@ forces tiny steps.
 Fix: the bench starts the leakage at the end of the supply ramp (0 to 100 nA from 10 to 11 us),
 15 us or more before the power-on one-shot ends, so the compensator still meets the full
 current at its first acquisition.
+
+The compensator is not in the channel of this revision (attempt record leakage_compensator-2).

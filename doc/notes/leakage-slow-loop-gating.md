@@ -8,3 +8,5 @@ too small at node ibias).
 
 Fix: two more switches in series with the tail, on PON and on ACQ, so the tail runs only when
 HOLD, PON and ACQ are all low. `leakage` at ff_cold then reads 3.3 mV, as with LHOLD.
+
+The compensator is not in the channel of this revision (attempt record leakage_compensator-2).

@@ -10,3 +10,5 @@ fell by 0.74 mV/us, all the way to the event. The tail decays with a time consta
 
 Fix: the window capacitor is 5.4 pF instead of 3.6 pF, so ACQ stays high for about 30 us and
 closes after the tail has settled.
+
+The compensator is not in the channel of this revision (attempt record leakage_compensator-2).
