@@ -30,7 +30,7 @@ layout.
 ## 1. Results
 
 The figures below come from the `signoff run signoff/heiboost.toml` inside one `.ci/run` on a
-clean clone of revision 0000366, at the four locked corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+clean clone of revision 0f72558, at the four locked corners tt (3.3 V, 27 C), ss_hot (3.0 V,
 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). Every block is simulated from its
 schematic except the CSP core, which is simulated from its extracted layout (capacitance only).
 Model figures come from the channel model fitted in the same run, and logic figures from
@@ -129,48 +129,52 @@ independent units.
 
 ### 1.5 Run time
 
-The whole CI run, `.ci/run` on a clean clone of revision 0000366 with both configurations and
-the four planted faults, took 117.9 core-minutes (7,034 s user and 40 s system CPU time of the
-process and its children, `/usr/bin/time`, 19.5 minutes of wall time on an 8-core machine that
-ran one other simulation during the first ten minutes). The budget is 60 core-minutes and the
-ceiling 120, so the budget stays an open item in `signoff/pending`. The fast-reset events of
-this revision added about 13 core-minutes to `linearity` and `deadtime`. Four attempts are
-recorded in `doc/notes/attempts/ci_budget-*.md`; the fourth measured ngspice's default trtol,
-a maximum time step and KLU, and none of them was kept.
+The whole CI run, `.ci/run` on a clean clone of revision 0f72558 with both configurations and
+the four planted faults, took 132.3 core-minutes (7,890 s user and 46 s system CPU time of the
+process and its children, `/usr/bin/time`, 20.0 minutes of wall time on an idle 8-core machine).
+That is over the ceiling of 120 as well as the budget of 60, and both stay an open item in
+`signoff/pending`. Apart from the aim of one planted fault, the design is the one that took
+109.9 core-minutes on revision bcc760f, and `signoff sim` of `channel` at tt on it took 42.6 s
+of CPU on the idle machine right after this run against 34.7 s three and a half hours before,
+beside other simulations, so the machine ran about a fifth slower than in the earlier
+measurements. The planted memory capacitor fault now reruns the model at tt only, 2.6
+core-minutes instead of 9.2. Five attempts are recorded in `doc/notes/attempts/ci_budget-*.md`;
+the fifth measured trtol 2, a maximum time step in the long benches and KLU, and kept only the
+fault's new aim.
 
 The table gives the minutes of each bench in that run, printed by `doc/run_cost.py` from the
 run folders (the time from the deck to the last line of its log). The runs went eight at a
-time on eight cores, so each time is close to the run's CPU time but includes its share of the
-machine's other work, and the column adds up to about the whole run.
+time on eight cores, so each time is close to the run's CPU time, and the column adds up to
+about the whole run.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| gain | 30 | 25.3 |
-| linearity | 4 | 19.1 |
-| deadtime | 14 | 13.4 |
-| residual | 4 | 11.8 |
-| model | 16 | 10.3 |
-| fault memory_capacitor_size | 16 | 9.2 |
-| overrange | 4 | 7.2 |
-| startup | 4 | 4.2 |
-| selftest | 4 | 3.8 |
-| test_return | 4 | 3.5 |
-| channel | 4 | 3.1 |
-| csp_range | 4 | 2.0 |
-| baseline_step | 4 | 1.1 |
-| csp_lost | 4 | 1.0 |
-| fault tac_capacitor_size | 1 | 0.5 |
-| shift_up | 4 | 0.3 |
+| gain | 30 | 29.6 |
+| linearity | 4 | 18.8 |
+| deadtime | 14 | 16.4 |
+| model | 16 | 13.0 |
+| residual | 4 | 11.4 |
+| overrange | 4 | 9.8 |
+| startup | 4 | 5.8 |
+| selftest | 4 | 5.1 |
+| test_return | 4 | 5.0 |
+| csp_range | 4 | 2.8 |
+| fault memory_capacitor_size | 4 | 2.6 |
+| channel | 4 | 2.4 |
+| baseline_step | 4 | 1.2 |
+| csp_lost | 4 | 1.1 |
+| fault tac_capacitor_size | 1 | 0.7 |
+| shift_up | 4 | 0.4 |
+| shift_down | 4 | 0.4 |
 | noise | 4 | 0.3 |
-| shift_down | 4 | 0.3 |
 | test_driver_power | 4 | 0.2 |
 | csp_loop | 4 | 0.2 |
 | test_driver | 4 | 0.1 |
-| tac_range | 4 | 0.1 |
 | tac_loop | 4 | 0.1 |
 | power | 1 | 0.1 |
+| tac_range | 4 | 0.1 |
 | core_loop | 4 | 0.0 |
-| all | 154 | 117.1 |
+| all | 142 | 127.7 |
 
 A deck's `.tran` print step also caps ngspice's time step when no maximum is given, but at
 trtol 1 the step of the channel benches is set by the truncation error: a maximum step ten

@@ -17,9 +17,12 @@ one bench at tt against the same bench without it, both runs side by side (CPU t
   resistor of the drawn core singular in that deck at ss_hot) and no guess on the nodes that
   touch only resistors or sources: `channel` 38.5 s against 41.1 s, the same figures in every
   bench and corner run (`channel` at the four corners, `deadtime`, `leakage`, `startup`,
-  `selftest`, `test_return`, `csp_range`, `overrange` and `csp_lost` at one or two). Kept.
+  `selftest`, `test_return`, `csp_range`, `overrange` and `csp_lost` at one or two). In the
+  clean-clone CI run of the compensator design on KLU, however, `startup` took 7.7
+  core-minutes against 4.2 and `csp_range` 3.0 against 2.0, and the fixture at tt found no
+  operating point (KLU found an internal resistor node of the drawn core singular). Not kept.
 - the compensator's slow loop switched by HOLD, PON and ACQ in series instead of a hold line
-  of its own from the control block: 10 transistors fewer. Kept.
+  of its own from the control block: 10 transistors fewer. It went out with the compensator.
 - the planted memory capacitor fault aimed at a row of the model at tt (`model_residual_tt`),
   which the fault breaks there (1.75 % against 1 %): one model run of about 2.6 core-minutes
   instead of four (9.2). Kept.
@@ -27,3 +30,13 @@ one bench at tt against the same bench without it, both runs side by side (CPU t
 With the kept levers, against the channel without the compensator on Sparse: `gain` (two
 samples) 105.9 s against 97.9 s, `deadtime` (no samples) 64.4 s against 61.5 s, `linearity`
 229.3 s against 220.9 s.
+
+Result: the compensator is not in the channel (attempt record leakage_compensator-2), and only
+the fault's new aim is kept. `.ci/run` on a clean clone of revision 0f72558, an idle 8-core
+machine, took 132.3 core-minutes (7,890 s user and 46 s system, 20.0 minutes of wall time), with
+the memory capacitor fault at 2.6 core-minutes instead of 9.2. Apart from that aim the design
+is the one that took 109.9 core-minutes on revision bcc760f. `signoff sim` of `channel` at tt on
+it took 42.6 s of CPU on the idle machine right after the run against 34.7 s three and a half
+hours before, beside other simulations, so the machine ran about a fifth slower, and the run is
+over the ceiling of 120 with no change to the channel. What is left: fewer channel events or
+devices per row, and a measurement of the machine's speed beside each run.
