@@ -9,18 +9,81 @@
 * ----------------------------------------------------------------------------
 * Every ratio is a count of equal units (w=2u l=8u), so the ramp current is
 * 1 uA / 16 / 16 / 16 at every corner.
-xmr0  IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u m=16 ; 1 uA diode, 62.5 nA units
+xmr0_1  IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; 1 uA diode, 62.5 nA units
+xmr0_2  IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_3  IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_4  IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_5  IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_6  IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_7  IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_8  IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_9  IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_10 IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_11 IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_12 IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_13 IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_14 IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_15 IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr0_16 IREF  IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
 xmr1  PB1   IREF  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; 62.5 nA
-xmr2  PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u m=16 ; 3.9 nA units
+xmr2_1  PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; 3.9 nA units
+xmr2_2  PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_3  PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_4  PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_5  PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_6  PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_7  PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_8  PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_9  PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_10 PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_11 PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_12 PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_13 PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_14 PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_15 PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr2_16 PB1   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
 xmr3  NB2   PB1   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; 3.9 nA
-xmr4  NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u m=16 ; 244 pA units
+xmr4_1  NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; 244 pA units
+xmr4_2  NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_3  NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_4  NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_5  NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_6  NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_7  NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_8  NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_9  NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_10 NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_11 NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_12 NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_13 NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_14 NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_15 NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
+xmr4_16 NB2   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; unit
 xmrs  TEST  NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; 244 pA ramp, 0.19 V/ms on 1.3 pF
 
 * detector currents
 xmr5  PB3   NB2   VSS   VSS   sg13_hv_nmos w=2u l=8u      ; 244 pA
-xmr6  PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u m=16 ; 15 pA units
+xmr6_1  PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; 15 pA units
+xmr6_2  PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_3  PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_4  PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_5  PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_6  PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_7  PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_8  PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_9  PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_10 PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_11 PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_12 PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_13 PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_14 PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_15 PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr6_16 PB3   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
 xmr7  DET   PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; 15 pA pull-up of DET
-xmr8  GDET  PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u m=4  ; 61 pA into the gate diode
+xmr8_1  GDET  PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; 61 pA into the gate diode
+xmr8_2  GDET  PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr8_3  GDET  PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
+xmr8_4  GDET  PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
 
 * ----------------------------------------------------------------------------
 * End-of-ramp detector
