@@ -30,7 +30,7 @@ layout.
 ## 1. Results
 
 The figures below come from the `signoff run signoff/heiboost.toml` inside one `.ci/run` on a
-clean clone of revision 0f72558, at the four locked corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+clean clone of revision 61ccc4d, at the four locked corners tt (3.3 V, 27 C), ss_hot (3.0 V,
 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). Every block is simulated from its
 schematic except the CSP core, which is simulated from its extracted layout (capacitance only).
 Model figures come from the channel model fitted in the same run, and logic figures from
@@ -129,13 +129,15 @@ independent units.
 
 ### 1.5 Run time
 
-The whole CI run, `.ci/run` on a clean clone of revision 0f72558 with both configurations and
-the four planted faults, took 132.3 core-minutes (7,890 s user and 46 s system CPU time of the
-process and its children, `/usr/bin/time`, 20.0 minutes of wall time on an idle 8-core machine).
+The whole CI run, `.ci/run` on a clean clone of revision 61ccc4d with both configurations and
+the four planted faults, took 133.8 core-minutes (7,983 s user and 45 s system CPU time of the
+process and its children, `/usr/bin/time`, 19.7 minutes of wall time on an idle 8-core machine).
 That is over the ceiling of 120 as well as the budget of 60, and both stay an open item in
-`signoff/pending`. Apart from the aim of one planted fault, the design is the one that took
-109.9 core-minutes on revision bcc760f, and `signoff sim` of `channel` at tt on it took 42.6 s
-of CPU on the idle machine right after this run against 34.7 s three and a half hours before,
+`signoff/pending`. Apart from the aim of one planted fault and the TEST driver's divider units
+as instances of their own (63 devices more in the benches that hold it), the design is the one
+that took 109.9 core-minutes on revision bcc760f; the run of revision 0f72558, without the
+divider change, took 132.3. `signoff sim` of `channel` at tt took 42.6 s of CPU on the idle
+machine right after the run of 0f72558 against 34.7 s three and a half hours before,
 beside other simulations, so the machine ran about a fifth slower than in the earlier
 measurements. The planted memory capacitor fault now reruns the model at tt only, 2.6
 core-minutes instead of 9.2. Five attempts are recorded in `doc/notes/attempts/ci_budget-*.md`;
@@ -149,32 +151,32 @@ about the whole run.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| gain | 30 | 29.6 |
-| linearity | 4 | 18.8 |
-| deadtime | 14 | 16.4 |
-| model | 16 | 13.0 |
-| residual | 4 | 11.4 |
-| overrange | 4 | 9.8 |
-| startup | 4 | 5.8 |
-| selftest | 4 | 5.1 |
-| test_return | 4 | 5.0 |
-| csp_range | 4 | 2.8 |
-| fault memory_capacitor_size | 4 | 2.6 |
-| channel | 4 | 2.4 |
-| baseline_step | 4 | 1.2 |
-| csp_lost | 4 | 1.1 |
-| fault tac_capacitor_size | 1 | 0.7 |
+| gain | 30 | 29.4 |
+| linearity | 4 | 20.9 |
+| deadtime | 14 | 16.5 |
+| residual | 4 | 12.2 |
+| model | 16 | 12.1 |
+| overrange | 4 | 9.1 |
+| selftest | 4 | 5.4 |
+| startup | 4 | 5.1 |
+| test_return | 4 | 4.9 |
+| channel | 4 | 3.3 |
+| csp_range | 4 | 2.7 |
+| fault memory_capacitor_size | 4 | 2.3 |
+| baseline_step | 4 | 1.5 |
+| csp_lost | 4 | 1.2 |
+| test_driver_power | 4 | 0.7 |
+| fault tac_capacitor_size | 1 | 0.6 |
+| test_driver | 4 | 0.4 |
 | shift_up | 4 | 0.4 |
-| shift_down | 4 | 0.4 |
+| shift_down | 4 | 0.3 |
 | noise | 4 | 0.3 |
-| test_driver_power | 4 | 0.2 |
-| csp_loop | 4 | 0.2 |
-| test_driver | 4 | 0.1 |
+| csp_loop | 4 | 0.1 |
+| tac_range | 4 | 0.1 |
 | tac_loop | 4 | 0.1 |
 | power | 1 | 0.1 |
-| tac_range | 4 | 0.1 |
 | core_loop | 4 | 0.0 |
-| all | 142 | 127.7 |
+| all | 142 | 129.7 |
 
 A deck's `.tran` print step also caps ngspice's time step when no maximum is given, but at
 trtol 1 the step of the channel benches is set by the truncation error: a maximum step ten

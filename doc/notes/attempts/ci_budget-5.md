@@ -40,3 +40,7 @@ it took 42.6 s of CPU on the idle machine right after the run against 34.7 s thr
 hours before, beside other simulations, so the machine ran about a fifth slower, and the run is
 over the ceiling of 120 with no change to the channel. What is left: fewer channel events or
 devices per row, and a measurement of the machine's speed beside each run.
+
+A last run on a clean clone of revision 61ccc4d, where the TEST driver's divider units became
+instances of their own (63 devices more in `test_driver`, `selftest` and `test_return`), took
+133.8 core-minutes (7,983 s user and 45 s system, 19.7 minutes of wall time).
