@@ -139,7 +139,7 @@ that took 109.9 core-minutes on revision bcc760f; the run of revision 0f72558, w
 divider change, took 132.3. `signoff sim` of `channel` at tt took 42.6 s of CPU on the idle
 machine right after the run of 0f72558 against 34.7 s three and a half hours before,
 beside other simulations, so the machine ran about a fifth slower than in the earlier
-measurements. The planted memory capacitor fault now reruns the model at tt only, 2.6
+measurements. The planted memory capacitor fault now reruns the model at tt only, 2.3
 core-minutes instead of 9.2. Five attempts are recorded in `doc/notes/attempts/ci_budget-*.md`;
 the fifth measured trtol 2, a maximum time step in the long benches and KLU, and kept only the
 fault's new aim.
