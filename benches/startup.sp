@@ -12,7 +12,9 @@ rbias  vdd    ibias  1g
 vfast  fast   0      0
 xchan  in test csp_out tac_out sat ft_valid pileup ibias vdd 0 fast channel
 
-* detector, TEST held by its driver, loads
+* detector, TEST held at VSS by a source in place of the TEST driver, loads;
+* no VDDD and no level shifter, so this bench does not cover the supply order
+* of the datasheet's operating conditions
 cdet   det    0      4p
 rdet   det    in     50
 vtest  tdrive 0      0

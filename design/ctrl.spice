@@ -93,7 +93,10 @@ xcbias  VDD    IB_CTL cap_cmim w=18u l=18u               ; 0.5 pF steadies the g
 * ----------------------------------------------------------------------------
 
 * The ramp starts empty with the supply and charges from a fifth of a timer
-* source, so PON is high from the first volts of VDD until about 30 us. A
+* source, so PON is high from the first volts of VDD until about 30 us after
+* the supply starts. It is timed from that start, not from a supply level:
+* a VDD that rises much more slowly than in 10 us is still low when PON
+* ends (datasheet, section 3). A
 * long-channel inverter senses the ramp, as in the other timers; a Schmitt
 * trigger snapping on the capacitor node stopped ngspice's transient.
 xmpo1   pramp   IB_CTL pstack1 VDD sg13_hv_pmos w=2u l=4u  ; stack of five timer units, about 0.2 uA

@@ -8,7 +8,9 @@
 xmn0  INB   IN    VSS   VSS   sg13_lv_nmos w=0.74u l=0.13u ; complement
 xmp0  INB   IN    VDDD  VDDD  sg13_lv_pmos w=1.12u l=0.13u ; complement
 
-* cross-coupled latch
+* cross-coupled latch; with VDDD below the pull-downs' threshold it is not
+* driven and can set OUT high for a moment as VDD rises, so VDDD must be up
+* before VDD starts (datasheet, section 3)
 xmn1  XA    IN    VSS   VSS   sg13_hv_nmos w=4u   l=0.45u ; 1.08 V gate drive, overpowers xmp2
 xmn2  XB    INB   VSS   VSS   sg13_hv_nmos w=4u   l=0.45u ; 1.08 V gate drive, overpowers xmp1
 xmp1  XA    XB    VDD   VDD   sg13_hv_pmos w=0.5u l=1u    ; weak, long

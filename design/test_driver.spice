@@ -95,10 +95,10 @@ xmr8_4  GDET  PB3   VDD   VDD   sg13_hv_pmos w=2u l=8u      ; unit
 xmdg  GDET  GDET  VSS   VSS   sg13_hv_nmos w=2u l=8u      ; gate reference at 61 pA
 xmdc  DET   GDET  TEST  VSS   sg13_hv_nmos w=2u l=8u      ; sinks DET near the end of the ramp
 
-* DET latches low through a weak keeper, which comes on with the supply and
-* holds TEST long before the 15 pA chain has settled. DET is set by an NMOS
-* follower from DRV, which couples less of the supply ramp onto DET than a
-* PMOS switch would.
+* DET latches low through a weak keeper, which comes on with the supply and,
+* with DRV low, holds TEST long before the 15 pA chain has settled. DET is
+* set by an NMOS follower from DRV, which couples less of the supply ramp
+* onto DET than a PMOS switch would.
 xmdl  DET   DETN  VSS   VSS   sg13_hv_nmos w=0.5u l=8u    ; keeper, far weaker than xmds
 xmds  VDD   DRV   DET   VSS   sg13_hv_nmos w=1u   l=0.45u ; sets DET to VDD - VT during the step
 

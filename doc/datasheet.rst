@@ -68,6 +68,7 @@ FAST        in        3.3 V logic, static: high doubles both sink currents (sect
                       only while the channel is idle, 2 us or more before an event
 VDD, VSS    supply    3.0 to 3.6 V
 VDDD        supply    1.2 V logic supply of the self-test sequencer
+IREF        in        1 uA reference of the TEST driver, which sets the slow return of TEST
 CLK         in        20 MHz self-test clock
 RSTN        in        asynchronous reset of the sequencer, active low
 START       in        a rising edge starts a self-test
@@ -82,21 +83,42 @@ DONE        out       high from the end of a self-test until the next START or r
 
 The channel is specified over the conditions below. The corners of section 4 combine them as
 tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), each
-with the kit's resistor and capacitor corners.
+with the kit's resistor and capacitor corners. The channel meets the rows of section 4 once it
+has been powered up as the table asks and has settled.
 
 =============================== ============================== ===========================================
 Parameter                       Range                          Note
 =============================== ============================== ===========================================
 VDD                             3.0 to 3.6 V
+VDD at power-up                 from 0 in about 10 us          see below
 VDDD                            1.08 to 1.32 V                 self-test logic
+VDDD at power-up                in range before VDD rises      see below
 Temperature                     -20 to 85 C
 IBIAS                           10 uA                          from a source with 1 Gohm or more
+IREF                            1 uA                           into the TEST driver from VDD, from a source
+                                                               like IBIAS's; the return's slope is
+                                                               proportional to it (section 7.1)
 Detector                        4 pF behind 50 ohm             ENC against capacitance in section 5
 Event charge                    2 to 20 pC                     above 20 pC the TAC clips and PILEUP is set
 CSP_OUT and TAC_OUT load        2 pF each
 IN during an event in range     above VDD at 3.0 V             about 3.2 V at 20 pC from the model's C_IN
 IN during a 40 pC event         5.10 to 5.26 V                 ``overrange`` bench, see section 9
 =============================== ============================== ===========================================
+
+Power-up needs two conditions. VDDD must be within its range before VDD starts to rise, and
+VDD must rise from 0 to its range in about 10 us, as in the ``startup`` bench. Outside them the
+channel can start in a state that it leaves only slowly:
+
+- While VDDD is below the threshold of the TEST_DRV level shifter's pull-downs, the shifter's
+  latch on VDD is not driven and can raise DRV for a moment as VDD rises. If VDDD comes up with
+  or after VDD, the TEST driver can therefore start with its hold open. A VDD edge much faster
+  than 10 us can leave the hold open as well, even with VDDD up first. TEST then floats until
+  the return ramp ends (up to 18 ms), and meanwhile a large event lifts TEST above VDD through
+  C_TEST, the pull-up's drain diode takes part of the input charge, and the event reads low.
+- The power-on one-shot is timed from the start of the VDD ramp, not from a supply level.
+  After a ramp much slower than 10 us, such as a millisecond, it ends before VDD is up, and the
+  bypass of the VREF_IN filter opens early. CSP_OUT's idle level and the landing of a reset then
+  stay off until VREF_IN has settled through its 35 ms filter.
 
 During a 20 pC event IN rises to about 3.35 V, above VDD at the 3.0 V corners, and a 40 pC
 event lifts it to about 5.2 V. The channel's own clamp limits the charge lost from IN but does
@@ -136,7 +158,8 @@ model with its noise, read by flat-top averaging. Their FWHM is 0.22 % at 2 pC a
 
 The power-on waveform is the ``startup`` bench at tt: VDD ramps from 0 in 10 us with no initial
 conditions, the power-on one-shot ends after 20 to 50 us, and a 10 pC event at 100 us reads
-right.
+right. The bench holds TEST at VSS by a source through 50 ohm in place of the TEST driver and
+has no VDDD, so its result holds only under the power-up conditions of section 3.
 
 .. image:: power_on.png
 
@@ -199,7 +222,7 @@ steps TEST from VSS to VDD in 3 to 6 ns, so C_TEST injects C_TEST times VDD, 3.0
 sequencer through a 3.3 V to 1.2 V level shifter and two flops. The sequencer counts the clock
 edges at which SAT is high, and when SAT falls it latches PASS = (WIN_LO <= count <= WIN_HI)
 and raises DONE. It then lowers TEST_DRV, and the TEST driver returns TEST to VSS by a ramp of
-0.2 to 0.3 V/ms from a current of 1 uA / 4096 into its load, in 16 to 18 ms, and then holds it
+0.2 to 0.3 V/ms from IREF / 4096 into its load, in 16 to 18 ms, and then holds it
 through 110 to 220 ohm. The sequencer ignores START until
 2^20 clock cycles (52.4 ms) after TEST_DRV fell, which covers the return and the settling of
 the baseline. A fast return would inject -3.3 pC that the NMOS sinks cannot remove.

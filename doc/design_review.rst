@@ -336,3 +336,9 @@ revision. Figures name their bench and come from the schematic blocks with the e
        PNP held the trip at every corner and crossing but stopped the merged channel's
        operating point and was not kept (``csp_trip`` attempt 4).
      - Open: ``crossing_csp_trip`` in ``signoff/pending``.
+   * - R28
+     - VDDD after VDD, or a millisecond VDD ramp, starts the TEST hold or VREF_IN wrong; large
+       events read low for milliseconds.
+     - moderate
+     - Datasheet section 3 states the supply order, the VDD ramp and IREF.
+     - Documents only.

@@ -234,6 +234,10 @@ During a 20 pC event IN rises to about 3.35 V, above VDD at the 3.0 V corners, a
 5.2 V at 40 pC. The benches do not yet hold an input pad. The datasheet, section 3, says what the
 kit's analog pad does to the channel, and `signoff/pending` lists it.
 
+At power-up the channel needs VDDD within its range before VDD starts to rise and VDD rising
+from 0 in about 10 us, and the TEST driver needs 1 uA into IREF. The datasheet, section 3, says
+what goes wrong outside these conditions.
+
 The project needs `signoff`, the sign-off command of this workplace, which is installed on the
 machine and is not part of the project. Only a last line of SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has every failure on `signoff/pending`, the list of rows not yet met
