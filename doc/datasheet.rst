@@ -36,7 +36,7 @@ Features:
 - self-test of the whole reset path from a 20 MHz clock, with a slow return of the test step
 - channel model with parameters from block benches, within 0.07 % of the transistors at 10 pC
 
-The figures in this datasheet come from ``.ci/run`` on a clean clone of revision 61ccc4d (the
+The figures in this datasheet come from ``.ci/run`` on a clean clone of revision 3f26ee7 (the
 rows of section 4) and from the model records of section 5, which name their own run. Each says
 whether it comes from the channel model, from the schematic blocks with the CSP core as
 extracted from its layout, or from the logic. Section 4 lists every row with its limit.
@@ -284,7 +284,7 @@ not found.
 9. Verification status
 ======================
 
-``.ci/run`` on a clean clone of revision 61ccc4d ran ``signoff run signoff/csp_core.toml``,
+``.ci/run`` on a clean clone of revision 3f26ee7 ran ``signoff run signoff/csp_core.toml``,
 which ended in SIGNOFF PASS (DRC, LVS, the extracted core's loop and the planted layout fault),
 and ``signoff run signoff/heiboost.toml``, which ended in SIGNOFF OPEN: 75 of its 76 rows were
 met, and the items below are open, each with its reason in ``signoff/pending``.
@@ -295,8 +295,9 @@ Item                         Reason
 ``overrange_in_max``         IN reaches 5.10 to 5.26 V at 40 pC against 4 V. After three recorded attempts a
                              MOS clamp on a follower node could not carry 2 to 4 mA within 0.3 to 0.6 V of
                              the in-range peak without raising the ENC from 122 to 166 e.
-``ci_budget``                the whole CI run took 133.8 core-minutes against 60, and over the ceiling of 120
-                             on a machine that ran about a fifth slower than before (README section 1.5)
+``ci_budget``                the whole CI run took 143.8 core-minutes against 60, and over the ceiling of 120
+                             on a machine that ran slower than before: the same design took 133.8 in the
+                             run of revision 61ccc4d and 109.9 in an earlier one (README section 1.5)
 ``crossing_csp_trip``        at the crossing ff, 3.0 V, 85 C the CSP trip is 1.16 pC against 1.2 pC, and at
                              3.6 V with wcs capacitors 1.63 to 1.66 pC against 1.6 pC
 ``leakage_compensator``      a detector-leakage compensator for 0 to 100 nA met the leakage rows at every

@@ -129,20 +129,22 @@ independent units.
 
 ### 1.5 Run time
 
-The whole CI run, `.ci/run` on a clean clone of revision 61ccc4d with both configurations and
-the four planted faults, took 133.8 core-minutes (7,983 s user and 45 s system CPU time of the
-process and its children, `/usr/bin/time`, 19.7 minutes of wall time on an idle 8-core machine).
+The whole CI run, `.ci/run` on a clean clone of revision 3f26ee7 with both configurations and
+the four planted faults, took 143.8 core-minutes (8,582 s user and 46 s system CPU time of the
+process and its children, `/usr/bin/time`, 22.0 minutes of wall time on an idle 8-core machine).
 That is over the ceiling of 120 as well as the budget of 60, and both stay an open item in
-`signoff/pending`. Apart from the aim of one planted fault and the TEST driver's divider units
-as instances of their own (63 devices more in the benches that hold it), the design is the one
-that took 109.9 core-minutes on revision bcc760f; the run of revision 0f72558, without the
-divider change, took 132.3. `signoff sim` of `channel` at tt took 42.6 s of CPU on the idle
-machine right after the run of 0f72558 against 34.7 s three and a half hours before,
-beside other simulations, so the machine ran about a fifth slower than in the earlier
-measurements. The planted memory capacitor fault now reruns the model at tt only, 2.3
-core-minutes instead of 9.2. Five attempts are recorded in `doc/notes/attempts/ci_budget-*.md`;
-the fifth measured trtol 2, a maximum time step in the long benches and KLU, and kept only the
-fault's new aim.
+`signoff/pending`. Revision 3f26ee7 changes only comments and documents after revision 61ccc4d,
+whose run took 133.8 core-minutes with the same devices, decks and figures, so the 7 % between
+the two runs comes from the machine. Apart from the aim of one planted fault and the TEST
+driver's divider units as instances of their own (63 devices more in the benches that hold it),
+the design is the one that took 109.9 core-minutes on revision bcc760f; the run of revision
+0f72558, without the divider change, took 132.3. `signoff sim` of `channel` at tt took 42.6 s
+of CPU on the idle machine right after the run of 0f72558 against 34.7 s three and a half hours
+before, beside other simulations, so the machine ran about a fifth slower than in the earlier
+measurements. The planted memory capacitor fault now reruns the model at tt only, 3.2
+core-minutes in the run of 3f26ee7 against 9.2 when it reran all four corners. Five attempts
+are recorded in `doc/notes/attempts/ci_budget-*.md`; the fifth measured trtol 2, a maximum
+time step in the long benches and KLU, and kept only the fault's new aim.
 
 The table gives the minutes of each bench in that run, printed by `doc/run_cost.py` from the
 run folders (the time from the deck to the last line of its log). The runs went eight at a
@@ -151,32 +153,32 @@ about the whole run.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| gain | 30 | 29.4 |
-| linearity | 4 | 20.9 |
-| deadtime | 14 | 16.5 |
-| residual | 4 | 12.2 |
-| model | 16 | 12.1 |
-| overrange | 4 | 9.1 |
-| selftest | 4 | 5.4 |
+| gain | 30 | 31.1 |
+| linearity | 4 | 24.8 |
+| residual | 4 | 15.9 |
+| deadtime | 14 | 15.4 |
+| model | 16 | 10.7 |
+| overrange | 4 | 8.7 |
+| selftest | 4 | 6.2 |
+| test_return | 4 | 5.9 |
 | startup | 4 | 5.1 |
-| test_return | 4 | 4.9 |
-| channel | 4 | 3.3 |
-| csp_range | 4 | 2.7 |
-| fault memory_capacitor_size | 4 | 2.3 |
-| baseline_step | 4 | 1.5 |
-| csp_lost | 4 | 1.2 |
-| test_driver_power | 4 | 0.7 |
-| fault tac_capacitor_size | 1 | 0.6 |
+| channel | 4 | 3.9 |
+| fault memory_capacitor_size | 4 | 3.2 |
+| csp_range | 4 | 2.8 |
+| baseline_step | 4 | 1.2 |
+| csp_lost | 4 | 1.1 |
+| fault tac_capacitor_size | 1 | 0.7 |
+| test_driver_power | 4 | 0.6 |
 | test_driver | 4 | 0.4 |
 | shift_up | 4 | 0.4 |
-| shift_down | 4 | 0.3 |
 | noise | 4 | 0.3 |
+| shift_down | 4 | 0.3 |
 | csp_loop | 4 | 0.1 |
-| tac_range | 4 | 0.1 |
-| tac_loop | 4 | 0.1 |
 | power | 1 | 0.1 |
+| tac_loop | 4 | 0.1 |
+| tac_range | 4 | 0.1 |
 | core_loop | 4 | 0.0 |
-| all | 142 | 129.7 |
+| all | 142 | 139.3 |
 
 A deck's `.tran` print step also caps ngspice's time step when no maximum is given, but at
 trtol 1 the step of the channel benches is set by the truncation error: a maximum step ten
