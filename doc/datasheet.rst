@@ -113,8 +113,9 @@ channel can start in a state that it leaves only slowly:
   latch on VDD is not driven and can raise DRV for a moment as VDD rises. If VDDD comes up with
   or after VDD, the TEST driver can therefore start with its hold open. A VDD edge much faster
   than 10 us can leave the hold open as well, even with VDDD up first. TEST then floats until
-  the return ramp ends (up to 18 ms), and meanwhile a large event lifts TEST above VDD through
-  C_TEST, the pull-up's drain diode takes part of the input charge, and the event reads low.
+  the return ramp ends (up to 18 ms, section 7.1), and meanwhile a large event lifts TEST above
+  VDD through C_TEST, the pull-up's drain diode takes part of the input charge, and the event
+  reads low.
 - The power-on one-shot is timed from the start of the VDD ramp, not from a supply level.
   After a ramp much slower than 10 us, such as a millisecond, it ends before VDD is up, and the
   bypass of the VREF_IN filter opens early. CSP_OUT's idle level and the landing of a reset then
